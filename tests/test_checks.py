@@ -65,6 +65,9 @@ LATCHUP = {
     "lu_between_ties": (0, 15.0),
     "lu_in_nwell": (0, 0.0),
     "lu_uncontacted_tie": (1, math.inf),
+    "lu_in_pwell_block": (0, 0.0),
+    "lu_under_nsd_block": (0, 0.0),
+    "lu_tie_in_pwell_block": (1, math.inf),
 }
 
 
@@ -120,11 +123,23 @@ def test_spacing_limits(cases, prefix, subject, space):
     assert len(result.violations) == 1 and count(results) == 1
     assert result.worst == pytest.approx(space - 0.001, abs=1e-6)
 
+    # check exactly on the space, which passes as in the kit
+    print(f"{prefix}: {subject} at exactly {space} um")
+    results = run(cases, f"{prefix}_space_at")
+    assert count(results) == 0
+    assert select(results, "wide_space", subject).worst == pytest.approx(space, abs=1e-6)
+
     # check just above the space
     print(f"{prefix}: {subject} at {space + 0.001:.3f} um")
     results = run(cases, f"{prefix}_space_above")
     assert count(results) == 0
     assert select(results, "wide_space", subject).worst == pytest.approx(space + 0.001, abs=1e-6)
+
+    # check a run exactly as long as the rule's, which is not yet longer than it
+    print(f"{prefix}: {subject} at {space - 0.001:.3f} um over a run exactly on the limit")
+    results = run(cases, f"{prefix}_run_at")
+    assert count(results) == 0
+    assert select(results, "wide_space", subject).worst is None
 
     # check a run just too short
     print(f"{prefix}: {subject} at {space - 0.001:.3f} um over a short run")
@@ -161,6 +176,12 @@ GUARD = {
     "guard_ntap_gap_activ": "ntap ring open on Activ, ntap Activ, a break below 0.02 um on Activ",
     "guard_ntap_gap_nwell": "ntap ring open on NWell, ntap Activ, a break below 0.02 um on NWell",
     "guard_ntap_gap_metal1": "ntap ring open on Metal1, a break below 0.02 um on Metal1",
+    # Metal1 over the device closes no ring, unless it joins the ring across the gap
+    "guard_ptap_metal1_over_device": None,
+    "guard_ptap_gap_metal1_over_device": "ptap ring open on Metal1, a break below 0.02 um on Metal1",
+    "guard_ptap_gap_metal1_strap": "ptap ring open on Metal1, a break below 0.02 um on Metal1",
+    "guard_ptap_gap_metal1_bridged": None,
+    "guard_ptap_top_contacts_bare": "no contact under Metal1 on the top side",
 }
 
 
@@ -177,6 +198,20 @@ def test_guard_ring(cases, name):
     assert expected in violation.text
     if "break" in expected:
         assert (violation.x, violation.y) == pytest.approx((3.3, 1.005), abs=0.001)
+
+
+@pytest.mark.parametrize("name, fewest", [
+    ("guard_ptap_closed", 9),
+    ("guard_ptap_few_left", 2),
+    ("guard_ptap_few_top", 2),
+    ("guard_two_rings_few_first", 2),
+    ("guard_two_rings_few_second", 2),
+])
+def test_guard_fewest_contacts(cases, name, fewest):
+    print(f"{name}: expect at least {fewest} contacts a side")
+    result = select(run(cases, name), "guard")
+    assert result.violations == []
+    assert result.summary.endswith(f", at least {fewest} contacts a side")
 
 
 # shields
@@ -215,14 +250,14 @@ def test_list_names_what_is_not_there(cases, name, words):
     with pytest.raises(CheckError, match=words):
         check_file(cases / f"{name}.gds", cases)
     done = command("--lists", cases, cases / f"{name}.gds")
-    assert done.returncode != 0
+    assert done.returncode == 2
     assert f"{name}: NOT CHECKED" in done.stdout
 
 
 def test_missing_gds(cases, tmp_path):
     print("a GDS that does not exist")
     done = command("--lists", cases, tmp_path / "absent.gds")
-    assert done.returncode != 0
+    assert done.returncode == 2
     assert "no such file" in done.stdout
 
 
@@ -235,7 +270,7 @@ def test_garbled_gds(cases, tmp_path):
     truncated.write_bytes(whole[:len(whole) // 2])
     for path in (noise, truncated):
         done = command("--lists", cases, path)
-        assert done.returncode != 0
+        assert done.returncode == 2
         assert "not a readable layout" in done.stdout
 
 
@@ -256,7 +291,7 @@ def test_bad_list(cases, tmp_path, text, words):
     with pytest.raises(CheckError, match=words):
         check_file(tmp_path / "guard_ptap_closed.gds", tmp_path)
     done = command("--lists", tmp_path, tmp_path / "guard_ptap_closed.gds")
-    assert done.returncode != 0
+    assert done.returncode == 2
 
 
 def test_command_verdicts(cases):
@@ -266,6 +301,20 @@ def test_command_verdicts(cases):
     assert done.returncode == 1
     assert "lu_straight_20p01: VIOLATION LU.b at (20.010, -0.500) um" in done.stdout
     assert "checks: 2 cells, 1 passed, 1 failed, 0 could not be checked" in done.stdout
+
+
+def test_command_error_wins(cases, tmp_path):
+    print("a cell that violates, then one that is missing")
+    done = command("--lists", cases, cases / "lu_straight_20p01.gds", tmp_path / "absent.gds")
+    assert done.returncode == 2
+    assert "checks: 2 cells, 0 passed, 1 failed, 1 could not be checked" in done.stdout
+
+    print("a cell that violates and has no list")
+    shutil.copy(cases / "lu_straight_20p01.gds", tmp_path)
+    done = command("--lists", tmp_path, tmp_path / "lu_straight_20p01.gds")
+    assert done.returncode == 2
+    assert "lu_straight_20p01: VIOLATION LU.b" in done.stdout
+    assert "lu_straight_20p01: NOT CHECKED, 1 error, 1 violation" in done.stdout
 
 
 # the built cells

@@ -24,9 +24,11 @@ BAD = [
 RING_BAD = [
     ("box", ((0.0, 0.0, 0.365, 2.0), 0.3, "ptap", False)),
     ("box", ((0.0, 0.0, 0.4, 0.6), 0.3, "ptap", False)),
+    ("box", ((0.0, 0.0, 0.555, 0.555), 0.3, "ptap", False)),
     ("box", ((0.0, 0.0, 1.095, 2.0), 0.3, "ntap", False)),
     ("box", ((0.0, 0.0, 0.205, 2.0), 0.3, "ntap", True)),
     ("box", ((0.0, 0.0, 0.35, 0.4), 0.3, "ntap", True)),
+    ("box", ((0.0, 0.0, 0.385, 0.385), 0.3, "ntap", True)),
     ("box", ((0.0, 0.0, math.nan, 2.0), 0.3, "ptap", False)),
     ("box", ((0.0, 0.0, 2.0012, 2.0), 0.3, "ptap", False)),
     ("box", ("0 0 2 2", 0.3, "ptap", False)),
@@ -58,13 +60,16 @@ def test_guard_ring_rejects(name, value):
     assert raised.value.name == name
 
 
-@pytest.mark.parametrize("kind, least", [("ptap", 0.56), ("ntap", 0.39)])
-def test_empty_box_limit(kind, least):
-    print(f"guard_ring {kind} without its diode: box {least} um passes, {least - 0.005:.3f} um fails")
-    guard_ring.schematic("ring_test", least, least, 0.3, kind, diode=False)
-    with pytest.raises(ParameterError) as raised:
-        guard_ring.schematic("ring_test", least - 0.005, least, 0.3, kind, diode=False)
-    assert raised.value.name == "box_width"
+@pytest.mark.parametrize("kind", guard_ring.KINDS)
+def test_cell_without_diode_refused(kind):
+    print(f"guard_ring {kind} without its diode must fail before anything is drawn, and name ring()")
+    with pytest.raises(ParameterError, match=r"ring\(\)") as raised:
+        guard_ring.schematic("ring_test", 2.0, 2.0, 0.3, kind, diode=False)
+    assert raised.value.name == "diode"
+    layout = base.new_layout()
+    with pytest.raises(ParameterError, match=r"ring\(\)"):
+        guard_ring.guard_ring(layout, "ring_test", 2.0, 2.0, 0.3, kind, diode=False)
+    assert layout.cells() == 0
 
 
 def test_diode_box_limit():

@@ -40,13 +40,13 @@ def ring_layers(cell, kind, skip):
     return {"Activ": activ, implant[0]: implant[1], "Metal1": cell.region("Metal1", skip), f"{kind} Activ": tie.merged()}
 
 
-def enclosed(cell, region, box):
-    """Whether the region closes around the box, so that no path from outside reaches it without crossing the region."""
+def enclosed(cell, region, area):
+    """Whether the region closes around the area, so that no path from outside reaches it without crossing the region."""
     margin = cell.to_dbu(MARGIN_UM)
-    outline = (cell.extent() + box).enlarged(margin, margin)
+    outline = (cell.extent() + area.bbox()).enlarged(margin, margin)
     frame = db.Region(outline) - db.Region(outline.enlarged(-margin // 2, -margin // 2))
     outside = (db.Region(outline) - region).merged().interacting(frame)
-    return (outside & db.Region(box)).is_empty()
+    return (outside & area).is_empty()
 
 
 def ring_around(region, box):
@@ -64,12 +64,26 @@ def ring_around(region, box):
     return polygon, inner
 
 
-def gap(cell, region, box):
-    """Where a ring is broken: the largest piece that the smallest closing able to shut it around the box fills in."""
+def inside_tie(cell, tie, box):
+    """The tie ring around the box, the hole that holds the box, and whether the tie closes without help.
+
+    A tie broken by no more than the gap search's widest closing is closed up to find its hole.
+    Returns None for the ring and hole where no hole holds the whole box."""
+    for size_um in (0.0,) + GAP_SEARCH_UM:
+        size = cell.to_dbu(size_um)
+        closed = tie.sized(size).sized(-size).merged() if size else tie
+        ring, hole = ring_around(closed, box)
+        if hole is not None and (db.Region(box) - db.Region(hole)).is_empty():
+            return ring, hole, size == 0
+    return None, None, False
+
+
+def gap(cell, region, box, inside):
+    """Where a ring is broken: the largest piece that the smallest closing able to shut it around the inside fills in."""
     for size_um in GAP_SEARCH_UM:
         size = cell.to_dbu(size_um)
         closed = region.sized(size).sized(-size).merged()
-        if enclosed(cell, closed, box):
+        if enclosed(cell, closed, inside):
             ring, _ = ring_around(closed, box)
             filled = closed - region
             if ring is not None:
@@ -98,12 +112,18 @@ def judge(cell, layers, kind, name, box, skip):
     x, y = cell.centre(box)
     where = f"{name} at ({x:.3f}, {y:.3f})"
 
-    # check that every layer of the ring closes around the device
-    open_layers = [layer for layer, region in layers.items() if not enclosed(cell, region, box)]
+    # find the inside of the tie ring, because a layer that only covers the device closes no ring
+    tie = f"{kind} Activ"
+    ring, hole, tie_closed = inside_tie(cell, layers[tie], box)
+    inside = db.Region(hole) if hole is not None else db.Region(box)
+
+    # check that every layer of the ring closes around that inside
+    open_layers = [layer for layer, region in layers.items()
+                   if not (tie_closed if layer == tie else enclosed(cell, region, inside))]
     if open_layers:
         breaks = []
         for layer in open_layers:
-            place, size = gap(cell, layers[layer], box)
+            place, size = gap(cell, layers[layer], box, inside)
             if place is not None:
                 breaks.append((cell.centre(place), layer, size))
         if not breaks:
@@ -113,9 +133,6 @@ def judge(cell, layers, kind, name, box, skip):
                                                 f"a break below {2 * size:.2f} um on {layer} here"), None
 
     # count the contacts on each side of the tie ring
-    ring, hole = ring_around(layers[f"{kind} Activ"], box)
-    if ring is None:
-        return Violation("guard", x, y, f"{where}: the {kind} Activ around it is closed but not one ring"), None
     counts = contacts(cell, ring, hole, skip)
     bare = [(side, place) for side, (count, place) in zip(SIDES, counts) if count == 0]
     fewest = min(count for count, _ in counts)

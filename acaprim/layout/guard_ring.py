@@ -39,8 +39,6 @@ DIODE_GAP_UM = 0.3
 DIODE_METAL_GROW_UM = 0.05
 DIODE_PORT = "D"
 DEFAULT_NET = {"ptap": "VSS", "ntap": "VDD"}
-# smallest square hole without the diode: pSD.l for ptap, Act.e for a filled ntap ring
-EMPTY_BOX_UM = {"ptap": 0.56, "ntap": 0.39}
 
 
 def _number(name, value):
@@ -159,45 +157,47 @@ def check(box_width, box_height, width, kind, net, diode):
     params.length("width", width, MIN_WIDTH_UM)
     if not isinstance(diode, bool):
         raise params.ParameterError("diode", diode, "must be True or False")
+    if not diode:
+        raise params.ParameterError("diode", diode, "a ring drawn as its own cell must hold the antenna diode, because "
+                                    "signoff's LVS refuses a cell without a device. Use ring() to draw a ring without "
+                                    "a device inside another cell")
     if net is not None and (not isinstance(net, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", net) or net.upper() == DIODE_PORT):
         raise params.ParameterError("net", net, f"must be a plain net name other than {DIODE_PORT}")
-    least = DIODE_UM + 2 * DIODE_GAP_UM if diode else EMPTY_BOX_UM[kind]
+    least = DIODE_UM + 2 * DIODE_GAP_UM
     for name, value in (("box_width", box_width), ("box_height", box_height)):
         if value < least - 1e-9:
-            raise params.ParameterError(name, value, f"must be at least {least:g} um" + (" to hold the diode" if diode else ""))
+            raise params.ParameterError(name, value, f"must be at least {least:g} um to hold the diode")
     check_ring((0.0, 0.0, box_width, box_height), width, kind, filled=kind == "ntap")
     return net or DEFAULT_NET[kind]
 
 
 def schematic(name, box_width, box_height, width, kind="ptap", net=None, diode=True):
     net = check(box_width, box_height, width, kind, net, diode)
-    ports = [net, DIODE_PORT] if diode else [net]
-    circuit = spice.Subcircuit(name, ports, comment=f"guard_ring {kind} box={box_width}x{box_height} width={width}")
+    circuit = spice.Subcircuit(name, [net, DIODE_PORT], comment=f"guard_ring {kind} box={box_width}x{box_height} width={width}")
     size = f"w={spice.number(DIODE_UM)} l={spice.number(DIODE_UM)}"
-    if diode and kind == "ptap":
+    if kind == "ptap":
         circuit.add(f"XD1 {net} {DIODE_PORT} dantenna {size}")
         circuit.lists = {"guarded": [{"devices": "dantenna", "ring": "ptap"}]}
-    elif diode:
+    else:
         circuit.add(f"XD1 {DIODE_PORT} {net} dpantenna {size}")
         circuit.lists = {"guarded": [{"devices": "dpantenna", "ring": "ntap"}]}
     return circuit, net
 
 
 def guard_ring(layout, name, box_width, box_height, width, kind="ptap", net=None, diode=True):
-    """A ring around one antenna diode, or around an empty box. An ntap ring's NWell covers the box."""
+    """A ring around one antenna diode. An ntap ring's NWell covers the box."""
     circuit, net = schematic(name, box_width, box_height, width, kind, net, diode)
     top = layout.create_cell(name)
     _, metal = ring(layout, top, (0.0, 0.0, box_width, box_height), width, kind, filled=kind == "ntap")
 
     # place the diode in the lower left corner of the box
-    if diode:
-        device = base.kit_cell(layout, "dantenna" if kind == "ptap" else "dpantenna", {"w": f"{DIODE_UM}u", "l": f"{DIODE_UM}u"})
-        pad = db.Region(device.begin_shapes_rec(base.layer(layout, "Metal1"))).bbox().to_dtype(layout.dbu)
-        base.place(top, device, DIODE_GAP_UM, DIODE_GAP_UM)
-        grow = DIODE_METAL_GROW_UM
-        pad = pad.moved(DIODE_GAP_UM, DIODE_GAP_UM)
-        base.box(layout, top, "Metal1", pad.left - grow, pad.bottom - grow, pad.right + grow, pad.top + grow)
-        base.label(layout, top, "Metal1", DIODE_PORT, pad.center().x, pad.center().y)
+    device = base.kit_cell(layout, "dantenna" if kind == "ptap" else "dpantenna", {"w": f"{DIODE_UM}u", "l": f"{DIODE_UM}u"})
+    pad = db.Region(device.begin_shapes_rec(base.layer(layout, "Metal1"))).bbox().to_dtype(layout.dbu)
+    base.place(top, device, DIODE_GAP_UM, DIODE_GAP_UM)
+    grow = DIODE_METAL_GROW_UM
+    pad = pad.moved(DIODE_GAP_UM, DIODE_GAP_UM)
+    base.box(layout, top, "Metal1", pad.left - grow, pad.bottom - grow, pad.right + grow, pad.top + grow)
+    base.label(layout, top, "Metal1", DIODE_PORT, pad.center().x, pad.center().y)
 
     # label the rail on the bottom side
     bottom = metal[0]

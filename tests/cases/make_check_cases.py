@@ -141,6 +141,36 @@ def lu_in_nwell():
     return drawing
 
 
+@case
+def lu_in_pwell_block():
+    """Activ without pSD under the PWell block is not in the substrate, however far it lies from the tie."""
+    drawing = Drawing("lu_in_pwell_block")
+    tie(drawing, -1.0, -1.0, 0.0, 1.0)
+    drawing.box("PWell.block", 20.0, -2.0, 26.0, 2.0)
+    n_plus(drawing, 21.0, -0.5, 25.0, 0.5)
+    return drawing
+
+
+@case
+def lu_under_nsd_block():
+    """Activ under the nSD block gets no N+ implant, so it is no N+ region."""
+    drawing = Drawing("lu_under_nsd_block")
+    tie(drawing, -1.0, -1.0, 0.0, 1.0)
+    drawing.box("nSD.block", 20.8, -0.7, 25.2, 0.7)
+    n_plus(drawing, 21.0, -0.5, 25.0, 0.5)
+    return drawing
+
+
+@case
+def lu_tie_in_pwell_block():
+    """A contacted P+ tie under the PWell block ties no substrate, so N+ 1 um from it has no tie."""
+    drawing = Drawing("lu_tie_in_pwell_block")
+    tie(drawing, -1.0, -1.0, 0.0, 1.0)
+    drawing.box("PWell.block", -2.0, -2.0, 0.5, 2.0)
+    n_plus(drawing, 1.0, -0.5, 2.0, 0.5)
+    return drawing
+
+
 # wide-metal spacing
 
 def spacing_pair(name, layer, width, space, run, length, neighbour_width):
@@ -153,7 +183,9 @@ def spacing_pair(name, layer, width, space, run, length, neighbour_width):
 
 
 def spacing_cases(prefix, layer, wide, narrow, space, run, length, neighbour_width, narrow_space):
-    """Just past the limits on both sides: space, run and width.
+    """Just past the limits on both sides, and exactly on them: space, run and width.
+
+    A space equal to the rule's passes, and a run equal to the rule's is not yet long enough, as in the kit.
 
     The narrow case puts two lines of the narrow width closer than the limit but apart by more than
     the plain spacing rule, so that only the missing width keeps them clean."""
@@ -161,7 +193,9 @@ def spacing_cases(prefix, layer, wide, narrow, space, run, length, neighbour_wid
     long_run, short_run = round(run + 0.01, 3), round(run - 0.01, 3)
     return {
         f"{prefix}_space_below": (layer, wide, below, long_run, length, neighbour_width),
+        f"{prefix}_space_at": (layer, wide, space, long_run, length, neighbour_width),
         f"{prefix}_space_above": (layer, wide, above, long_run, length, neighbour_width),
+        f"{prefix}_run_at": (layer, wide, below, run, length, neighbour_width),
         f"{prefix}_short_run": (layer, wide, below, short_run, length, neighbour_width),
         f"{prefix}_narrow": (layer, narrow, narrow_space, long_run, length, narrow),
     }
@@ -230,22 +264,31 @@ def inset(inner, amount):
     return (inner[0] + amount, inner[1] + amount, inner[2] - amount, inner[3] - amount)
 
 
-def guard_ring(drawing, kind, gap_layer, sides_with_contacts):
-    """A tie ring of RING_WIDTH around RING_INNER, with an optional 0.01 um gap in one of its layers."""
+SIDES = ("left", "bottom", "right", "top")
+
+
+def guard_ring(drawing, kind, gap_layer=None, sides=SIDES, few=None, bare_top=False, shift=0.0):
+    """A tie ring of RING_WIDTH around RING_INNER moved right by shift, with an optional 0.01 um gap in one of its layers.
+
+    few maps a side to the number of contacts kept on it, from its middle. With bare_top the top side's
+    Metal1 keeps to the outer third of the ring, so that it stays closed but covers none of its contacts."""
     gap = (1.0, 1.01)
+    inner_box = (RING_INNER[0] + shift, RING_INNER[1], RING_INNER[2] + shift, RING_INNER[3])
     implant = "pSD" if kind == "ptap" else "NWell"
     enclosure = 0.03 if kind == "ptap" else 0.31
     layers = {
-        "Activ": (RING_INNER, RING_WIDTH),
-        implant: (inset(RING_INNER, enclosure), RING_WIDTH + 2 * enclosure),
-        "Metal1": (RING_INNER, RING_WIDTH),
+        "Activ": (inner_box, RING_WIDTH),
+        implant: (inset(inner_box, enclosure), RING_WIDTH + 2 * enclosure),
+        "Metal1": (inner_box, RING_WIDTH),
     }
     for layer, (inner, width) in layers.items():
         for side in ring_sides(inner, width, gap if layer == gap_layer else None):
+            if layer == "Metal1" and bare_top and side[1] == inner[3]:
+                side = (side[0], side[3] - RING_WIDTH / 3, side[2], side[3])
             drawing.box(layer, *side)
 
     # place contacts along the middle of each side, clear of the gap
-    left, bottom, right, top = RING_INNER
+    left, bottom, right, top = inner_box
     middle = RING_WIDTH / 2
     lines = {
         "left": [(left - middle, y) for y in _steps(bottom - middle, top + middle)],
@@ -253,8 +296,12 @@ def guard_ring(drawing, kind, gap_layer, sides_with_contacts):
         "bottom": [(x, bottom - middle) for x in _steps(left + 0.4, right - 0.4)],
         "top": [(x, top + middle) for x in _steps(left + 0.4, right - 0.4)],
     }
-    for side in sides_with_contacts:
-        for x, y in lines[side]:
+    for side in sides:
+        line = lines[side]
+        if few and side in few:
+            start = len(line) // 2 - few[side] // 2
+            line = line[start:start + few[side]]
+        for x, y in line:
             drawing.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
@@ -263,8 +310,8 @@ def _steps(low, high, pitch=0.5):
     return [round(low + index * pitch, 3) for index in range(count)]
 
 
-def device(drawing, kind):
-    """A stand-in kit device cell: nmos_case in the substrate, or pmos_case in its own NWell."""
+def device(drawing, kind, shifts=(0.0,)):
+    """A stand-in kit device cell, placed once for each shift: nmos_case in the substrate, or pmos_case in its own NWell."""
     name = "nmos_case" if kind == "ptap" else "pmos_case"
     cell = drawing.layout.create_cell(name)
     drawing.box("Activ", 0.0, 0.0, 1.0, 2.0, cell)
@@ -272,18 +319,27 @@ def device(drawing, kind):
     if kind == "ntap":
         drawing.box("pSD", -0.1, -0.1, 1.1, 2.1, cell)
         drawing.box("NWell", -0.3, -0.3, 1.3, 2.3, cell)
-    drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+    for shift in shifts:
+        drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift, 0.0)))
     return name.split("_")[0]
 
 
-def guard_case(name, kind, gap_layer=None, ring=True, prefix=None, sides=("left", "bottom", "right", "top")):
+def guard_case(name, kind, gap_layer=None, ring=True, prefix=None, sides=SIDES, few=None, bare_top=False, metal=()):
+    """One device in one ring, with top-level Metal1 boxes (left, bottom, right, top) such as wires over the device."""
     drawing = Drawing(name)
     found = device(drawing, kind)
     if ring:
-        guard_ring(drawing, kind, gap_layer, sides)
+        guard_ring(drawing, kind, gap_layer, sides, few, bare_top)
+    for box in metal:
+        drawing.box("Metal1", *box)
     drawing.lists = {"guarded": [{"devices": prefix or found, "ring": kind}]}
     return drawing
 
+
+# Metal1 over the device (0, 0, 1, 2), a strap from it to the gapped right side below the gap, and a box across the gap
+OVER_DEVICE = (-0.2, -0.2, 1.2, 2.2)
+STRAP_BELOW_GAP = (1.0, 0.0, 3.3, 0.5)
+ACROSS_GAP = (-0.2, -0.2, 3.6, 2.2)
 
 GUARD = {
     "guard_ptap_closed": dict(kind="ptap"),
@@ -297,7 +353,38 @@ GUARD = {
     "guard_ntap_gap_nwell": dict(kind="ntap", gap_layer="NWell"),
     "guard_ntap_gap_metal1": dict(kind="ntap", gap_layer="Metal1"),
     "guard_missing_prefix": dict(kind="ptap", prefix="pmosHV"),
+    "guard_ptap_metal1_over_device": dict(kind="ptap", metal=[OVER_DEVICE]),
+    "guard_ptap_gap_metal1_over_device": dict(kind="ptap", gap_layer="Metal1", metal=[OVER_DEVICE]),
+    "guard_ptap_gap_metal1_strap": dict(kind="ptap", gap_layer="Metal1", metal=[OVER_DEVICE, STRAP_BELOW_GAP]),
+    "guard_ptap_gap_metal1_bridged": dict(kind="ptap", gap_layer="Metal1", metal=[ACROSS_GAP]),
+    "guard_ptap_few_left": dict(kind="ptap", few={"left": 2, "top": 3}),
+    "guard_ptap_few_top": dict(kind="ptap", few={"left": 3, "top": 2}),
+    "guard_ptap_top_contacts_bare": dict(kind="ptap", bare_top=True),
 }
+
+
+TWO_RING_PITCH = 10.0
+
+
+def two_rings(name, few_in):
+    """Two nmos_case devices, each in a ptap ring of its own. The ring numbered few_in keeps 2 contacts on its left side."""
+    drawing = Drawing(name)
+    shifts = (0.0, TWO_RING_PITCH)
+    found = device(drawing, "ptap", shifts)
+    for index, shift in enumerate(shifts):
+        guard_ring(drawing, "ptap", few={"left": 2} if index == few_in else None, shift=shift)
+    drawing.lists = {"guarded": [{"devices": found, "ring": "ptap"}]}
+    return drawing
+
+
+@case
+def guard_two_rings_few_first():
+    return two_rings("guard_two_rings_few_first", 0)
+
+
+@case
+def guard_two_rings_few_second():
+    return two_rings("guard_two_rings_few_second", 1)
 
 
 def guard_builder(name):

@@ -34,14 +34,14 @@ The checks run under plain `python3` with the `klayout` module from PyPI. They n
 | wide_space Mn.e | Metal2 to Metal5 | metal closer than 0.24 µm to a line wider than 0.39 µm over a run longer than 1 µm |
 | wide_space M1.f, Mn.f | Metal1 to Metal5 | metal closer than 0.6 µm to a line wider than 10 µm over a run longer than 10 µm |
 | wide_space TM2.bR | TopMetal2 (134/0) outside IND | metal closer than 5 µm to a line wider than 5 µm over a run longer than 50 µm |
-| guard | Activ, the implant (pSD for ptap, NWell for ntap), Metal1, and the tie Activ that they make | a listed device can be reached from outside the cell without crossing one of these layers, or a side of its ring carries no contact under Metal1 |
+| guard | Activ, the implant (pSD for ptap, NWell for ntap), Metal1, and the tie Activ that they make | the tie Activ has no hole that holds a listed device, the inside of that hole can be reached from outside the cell without crossing one of the other layers, or a side of the ring carries no contact under Metal1 |
 | shield | the net's metal, the ground net's metal on the same layer and two layers below | part of a side of the line has no ground facing it within 2 µm with no other metal between, or part of the line has no ground plane under it |
 
 LU.b reports the farthest N+ point of the cell and every N+ region that has a point beyond 20 µm, at that point. The distance is found exactly to 0.1 nm by halving the N+ region into trapezoids until the bound on each meets the farthest point found. Note that the kit's own LU.b is more lenient, because it grows the ties by an octagon and passes any N+ shape that touches the grown ties. A shape that starts 19 µm from a tie and ends 23 µm from it passes the kit's deck and fails here.
 
-The spacing rules find wide lines as the kit does, by shrinking and regrowing the metal by half the width, and count a run from one database unit above the limit. Each rule reports the smallest spacing to a wide line over a long enough run within twice its limit, so a clean cell still shows how close it comes.
+The spacing rules find wide lines as the kit does, by shrinking and regrowing the metal by half the width, and count a run from one database unit above the limit. A spacing equal to the limit passes. Each rule reports the smallest spacing to a wide line over a long enough run within twice its limit, so a clean cell still shows how close it comes.
 
-A guard-ring check leaves the listed devices' own shapes out of the ring layers, so that the substrate ring drawn inside an npn13G2 PCell does not count. A device is enclosed when the free space around its Activ does not reach the edge of the cell. A break of up to 0.2 µm is located and printed. A wider one is reported as no closed ring.
+A guard-ring check leaves the listed devices' own shapes out of the ring layers, so that the substrate ring drawn inside an npn13G2 PCell does not count. The ring is the innermost polygon of tie Activ with a hole that holds the device's Activ. Each other layer is closed when the free space from the edge of the cell does not reach the inside of that hole. Metal1 that only covers the device therefore closes nothing, while Metal1 that joins the ring across a break closes it. A break of up to 0.2 µm is located and printed, and the tie's hole is found by closing such a break. A wider one is reported as no closed ring, and the other layers are then judged around the device's Activ alone.
 
 A shielded line's ends are taken to be its edges no longer than its width. Every other edge needs ground beside it along its whole length.
 
