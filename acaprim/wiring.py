@@ -38,12 +38,20 @@ CUT_UM = {via: rule["size"] for via, rule in tech.VIAS.items()}
 
 # The wiring corner follows the kit's resistor corner (cornerRES.lib), with high metal at wcs and low
 # metal at bcs. The kit gives no temperature coefficient for its metals, so none is applied.
-RES_CORNER = {"wcs": "high", "bcs": "low"}
+RES_CORNER = {"typ": "typical", "wcs": "high", "bcs": "low"}
 
 
 def corner(res):
-    """The wiring corner for a kit resistor corner such as SIGNOFF_RES; typical for none."""
-    return RES_CORNER.get((res or "").strip().lower(), "typical")
+    """The wiring corner for a kit resistor corner such as SIGNOFF_RES.
+
+    signoff sets typ at a corner that names no res. Unset or empty is taken as typical too, for a bench run
+    outside signoff, and any other word fails.
+    """
+    if res is None or res == "":
+        return "typical"
+    if res not in RES_CORNER:
+        raise WiringError(f"resistor corner {res!r} is none of {', '.join(RES_CORNER)}")
+    return RES_CORNER[res]
 
 
 def read(path, name=None):

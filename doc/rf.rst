@@ -41,11 +41,13 @@ Conventions
 
 The noise figure takes the source resistor at 290 K whatever the circuit's temperature. A noise deck therefore gives its source and load resistors ``noisy=0``, and ``acaprim.rf.noise`` adds the source's 4kT0R itself. Note that a matched resistive pad then reads its loss only at 290 K. At 85 °C its own resistors are 358 K, so its noise factor is 1 + (L - 1)·T/T0, and a 6 dB pad reads 6.70 dB (``tests/test_rf_benches.py``). An instance ``temp=`` on a resistor does not hold its noise at that temperature in ngspice 45, so it is not used.
 
+The Touchstone reader takes the option line's words in any order and gives each one left out its default (GHz, MA, R 50). A word that is no option, or an option given twice, fails the file.
+
 Sweeps are read in log frequency and never extrapolated. A ``dec`` sweep whose stop is not on its own grid ends short of the stop (``sp dec 5 10meg 40g`` ends at 39.8 GHz), so a bench that judges a band up to 40 GHz must sweep to a stop that is a grid point, or past it.
 
 Two-tone figures need tones on exact bins of the analysis window, within 10⁻⁶ of a bin. The transient is resampled linearly on a uniform grid over the window, which needs a maximum step of at most a hundredth of the shortest period to keep the error under 0.005 dB. The IM3 verdict compares the smaller fundamental with the larger of the two third-order products.
 
-The hybrid-pi transconductance of eq. 17 takes the model card's emitter and base resistance and, optionally, its knee current. For npn13G2 the card gives re = 7.13·(4/Nx) Ω, rb = 28.9 Ω at Nx 4, and ikf = 9 mA·Nx/4. At 4.5 mA on Nx 4 the form with re alone reads about 17 % above ngspice's terminal gm, because high injection lowers the intrinsic gm by about a quarter. With the knee term it agrees within 2 %, so the sizing code uses all three terms (``tests/test_rf.py``).
+The hybrid-pi transconductance of eq. 17 takes the model card's emitter and base resistance and, optionally, its knee current. For npn13G2 the card gives re = 7.13·(4/Nx) Ω, rb = 28.9 Ω at Nx 4, and ikf = 9 mA·Nx/4. At 4.5 mA on Nx 4 the form with re alone reads about 17 % above ngspice's terminal gm, because high injection lowers the intrinsic gm by about a quarter. With the knee term it agrees within 2 % at 4.5 mA and at 6.5 mA, so the sizing code uses all three terms (``tests/test_rf.py``).
 
 Checks against known answers
 ----------------------------

@@ -260,6 +260,26 @@ def test_bandwidth_lower_edge():
     assert rf.band_edges([1e9, 1e10, 1e11], [0.0, 0.0, -6.0])[0] == 0.0
 
 
+@pytest.mark.parametrize("case, gain, expected", [
+    ("last point on the mark", [0.0, -1.0, -3.0], 3e9),
+    ("point on the mark, then a rise, then a fall", [0.0, -3.0, -1.0, -6.0], 2e9)])
+def test_upper_edge_on_a_sweep_point(case, gain, expected):
+    frequency = np.arange(1, len(gain) + 1) * 1e9
+    width = rf.bandwidth(frequency, gain)
+    print(f"{case}, gain {gain} dB: edge at {width / 1e9:.6f} GHz, the point on the mark at {expected / 1e9:.0f} GHz")
+    assert width == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("case, gain, expected", [
+    ("first point on the mark", [-3.0, -1.0, 0.0, -6.0], 1e9),
+    ("point on the mark, then a rise, then a fall", [-6.0, -1.0, -3.0, 0.0, -6.0], 3e9)])
+def test_lower_edge_on_a_sweep_point(case, gain, expected):
+    frequency = np.arange(1, len(gain) + 1) * 1e9
+    lower, _ = rf.band_edges(frequency, gain, from_dc=False)
+    print(f"{case}, gain {gain} dB: lower edge at {lower / 1e9:.6f} GHz, the point on the mark at {expected / 1e9:.0f} GHz")
+    assert lower == pytest.approx(expected, rel=1e-12)
+
+
 # worst values over a band, in both orders
 
 @pytest.mark.parametrize("order, couplings, where", [
@@ -270,6 +290,19 @@ def test_k_min_and_det_max_both_orders(order, couplings, where):
     k, k_at = rf.k_min(data, 1e9, 6e9)
     det, det_at = rf.det_max(data, 1e9, 6e9)
     print(f"{order}: K min {k:.4f} at {k_at:.3g} Hz, |det S| max {det:.4f} at {det_at:.3g} Hz")
+    assert k == pytest.approx((1 + 0.36) / 1.2) and k_at == where
+    assert det == pytest.approx(0.6) and det_at == where
+
+
+@pytest.mark.parametrize("order, couplings, where", [
+    ("deeper dip on the upper edge", [0.9, 0.5, 0.2, 0.2, 0.6, 0.9], 5e9),
+    ("deeper dip on the lower edge", [0.9, 0.6, 0.2, 0.2, 0.5, 0.9], 2e9)])
+def test_k_min_and_det_max_on_the_band_edges(order, couplings, where):
+    data = two_port(np.arange(1, 7) * 1e9, coupled(couplings))
+    k, k_at = rf.k_min(data, 2e9, 5e9)
+    det, det_at = rf.det_max(data, 2e9, 5e9)
+    print(f"{order}, band 2 to 5 GHz: K min {k:.4f} at {k_at:.3g} Hz, |det S| max {det:.4f} at {det_at:.3g} Hz "
+          f"(deeper dips at 1 and 6 GHz lie outside)")
     assert k == pytest.approx((1 + 0.36) / 1.2) and k_at == where
     assert det == pytest.approx(0.6) and det_at == where
 
@@ -439,6 +472,49 @@ def test_touchstone_refuses(tmp_path, fault, text):
     print(f"Touchstone, {fault}: {caught.value}")
 
 
+ROW = "1 0.1 0 2 0 0.01 0 0.2 0\n"
+
+
+@pytest.mark.parametrize("line, unit, form, ohms", [
+    ("# Hz S RI R 50", 1.0, "ri", 50.0),
+    ("# GHz S RI R 50 ! as wrs2p writes it", 1e9, "ri", 50.0),
+    ("#MHz S DB R 75", 1e6, "db", 75.0),
+    ("# khz s ma r 50.0", 1e3, "ma", 50.0),
+    ("# R 25 RI S Hz", 1.0, "ri", 25.0),
+    ("# Hz", 1.0, "ma", 50.0),
+    ("#", 1e9, "ma", 50.0)])
+def test_touchstone_option_line_forms(tmp_path, line, unit, form, ohms):
+    path = tmp_path / "case.s2p"
+    path.write_text(f"{line}\n{ROW}")
+    data = rf.read_touchstone(path)
+    s21 = {"ri": 2.0, "ma": 2.0, "db": 10 ** (2 / 20)}[form]
+    print(f"'{line}': {data.frequency[0]:g} Hz, S21 {data.s[0, 1, 0]:.4f}, R {data.reference_ohms} ohm")
+    assert data.frequency[0] == unit and data.reference_ohms == ohms
+    assert data.s[0, 1, 0] == pytest.approx(s21, rel=1e-12)
+
+
+@pytest.mark.parametrize("fault, line, message", [
+    ("unknown word last", "# GHz S RI R 50 X", "'x' is not Touchstone"),
+    ("unknown word first", "# FOO GHz S RI R 50", "'foo' is not Touchstone"),
+    ("misspelt format", "# GHz S RE R 50", "'re' is not Touchstone"),
+    ("misspelt unit", "# GHZZ S RI R 50", "'ghzz' is not Touchstone"),
+    ("R joined to its value", "# GHz S RI R50", "'r50' is not Touchstone"),
+    ("R without a value", "# GHz S RI R", "R is not followed"),
+    ("R not a number", "# GHz S RI R fifty", "'fifty' is not a number"),
+    ("R of 0", "# GHz S RI R 0", "not above 0"),
+    ("two units", "# GHz MHz S RI R 50", "frequency unit twice"),
+    ("two formats", "# GHz S RI MA R 50", "format twice"),
+    ("two parameters", "# GHz S S RI R 50", "parameter twice"),
+    ("two references", "# GHz S RI R 50 R 75", "reference resistance twice")])
+def test_touchstone_refuses_a_garbled_option_line(tmp_path, fault, line, message):
+    path = tmp_path / "case.s2p"
+    path.write_text(f"! two-port\n{line}\n{ROW}")
+    with pytest.raises(rf.MeasurementError, match=message) as caught:
+        rf.read_touchstone(path)
+    print(f"option line, {fault}: {caught.value}")
+    assert f"{path} line 2" in str(caught.value)
+
+
 @pytest.mark.parametrize("fault, text, complex_values", [
     ("second sweep", " 1 2 \n 2 3 \n\n 1 2 \n", None),
     ("scales differ", " 1 2 1 5 \n 2 3 2.5 6 \n", None),
@@ -535,26 +611,23 @@ def test_gm_against_npn13g2_with_re(npn_gm):
     assert abs(with_re / point["gm_ac"] - 1) < 0.10
 
 
-def test_gm_against_npn13g2_with_re_and_knee(npn_gm):
-    point, card = npn_gm[0], hybrid.npn13g2_card(4)
+@pytest.mark.parametrize("index", [0, 1], ids=["4.5 mA", "6.5 mA"])
+def test_gm_against_npn13g2_with_re_and_knee(npn_gm, index):
+    point, card = npn_gm[index], hybrid.npn13g2_card(4)
     intrinsic = rf.transconductance(point["ic_q"], knee_amps=card["ikf"])
     terminal = rf.transconductance(point["ic_q"], emitter_ohms=card["re"], knee_amps=card["ikf"])
-    print(f"with the card's ikf of {1e3 * card['ikf']:.1f} mA: intrinsic {intrinsic:.4f} S against @q[gm] "
-          f"{point['gm_q']:.4f} S, with re {terminal:.4f} S against {point['gm_ac']:.4f} S "
-          f"({100 * (terminal / point['gm_ac'] - 1):+.1f} %)")
+    print(f"Ic {1e3 * point['ic_q']:.3f} mA, with the card's ikf of {1e3 * card['ikf']:.1f} mA: intrinsic "
+          f"{intrinsic:.4f} S against @q[gm] {point['gm_q']:.4f} S, with re {terminal:.4f} S against "
+          f"{point['gm_ac']:.4f} S ({100 * (terminal / point['gm_ac'] - 1):+.1f} %)")
     assert abs(terminal / point["gm_ac"] - 1) < 0.10
     assert abs(intrinsic / point["gm_q"] - 1) < 0.10
 
 
-def test_gm_at_plan_point(npn_gm):
-    point, card = npn_gm[1], hybrid.npn13g2_card(4)
+def test_gm_forms_at_plan_point():
+    card = hybrid.npn13g2_card(4)
     plain = rf.transconductance(6.5e-3)
     with_re = rf.transconductance(6.5e-3, emitter_ohms=card["re"])
-    with_knee = rf.transconductance(point["ic_q"], emitter_ohms=card["re"], knee_amps=card["ikf"])
-    print(f"6.5 mA: re {card['re']} ohm, gm {plain:.4f} S plain, {with_re:.4f} S with re, "
-          f"{with_knee:.4f} S with re and ikf")
-    print(f"simulated at {1e3 * point['ic_q']:.3f} mA: terminal ratio {point['gm_ac']:.4f} S, "
-          f"@q[gm] {point['gm_q']:.4f} S")
+    print(f"6.5 mA: re {card['re']} ohm, gm {plain:.4f} S plain, {with_re:.4f} S with re")
     assert card["re"] == pytest.approx(7.13)
     assert plain == pytest.approx(0.25, rel=0.02) and with_re == pytest.approx(0.09, rel=0.02)
 

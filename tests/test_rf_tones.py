@@ -126,6 +126,16 @@ def test_verdict_takes_the_worse_side(case):
     expected = worse[0] + (worse[0] - worse[1]) / 2
     other = better[0] + (better[0] - better[1]) / 2
     print(f"{case}: OIP3 {found.intercept.oip3_dbm:.4f} dBm, worse side {expected:.4f} dBm, better side {other:.4f} dBm")
+    print(f"{case}: {found.f1_dbm:.3f} and {found.f2_dbm:.3f} dBm at f1 and f2, {found.lower_dbm:.3f} dBm at 2f1-f2 "
+          f"and {found.upper_dbm:.3f} dBm at 2f2-f1")
+
+    # each power under its own frequency
+    assert found.f1_dbm == pytest.approx(tones.dbm(first, LOAD), abs=1e-6)
+    assert found.f2_dbm == pytest.approx(tones.dbm(second, LOAD), abs=1e-6)
+    assert found.lower_dbm == pytest.approx(tones.dbm(lower, LOAD), abs=1e-6)
+    assert found.upper_dbm == pytest.approx(tones.dbm(upper, LOAD), abs=1e-6)
+
+    # the verdict on the worse side
     assert found.intercept.fundamental_dbm == pytest.approx(worse[0], abs=1e-6)
     assert found.intercept.product_dbm == pytest.approx(worse[1], abs=1e-6)
     assert found.intercept.oip3_dbm == pytest.approx(expected, abs=1e-6)

@@ -76,27 +76,40 @@ def numbers(words, path, number):
 
 
 def option_line(words, path, number):
-    """(frequency unit, format, reference ohms) from a Touchstone option line."""
-    unit, form, ohms = 1e9, "ma", 50.0
+    """(frequency unit, format, reference ohms) from a Touchstone option line.
+
+    The options may come in any order and each may be left out, but a word that is no option, an option
+    given twice or an R without its value fails.
+    """
+    found = {}
     words = [word.lower() for word in words]
     index = 0
     while index < len(words):
         word = words[index]
         if word in UNITS:
-            unit = UNITS[word]
+            kind, value = "frequency unit", UNITS[word]
         elif word in FORMATS:
-            form = word
-        elif word == "r" and index + 1 < len(words):
-            index += 1
-            ohms = numbers([words[index]], path, number)[0]
+            kind, value = "format", word
+        elif word == "s":
+            kind, value = "parameter", word
         elif word in ("y", "z", "h", "g"):
             raise MeasurementError(f"{path} line {number} holds {word.upper()}-parameters, not S-parameters")
-        elif word != "s":
+        elif word == "r":
+            if index + 1 == len(words):
+                raise MeasurementError(f"{path} line {number}: R is not followed by a reference resistance")
+            index += 1
+            kind, value = "reference resistance", numbers([words[index]], path, number)[0]
+        else:
             raise MeasurementError(f"{path} line {number}: option '{word}' is not Touchstone")
+        if kind in found:
+            raise MeasurementError(f"{path} line {number} gives the {kind} twice")
+        found[kind] = value
         index += 1
+
+    ohms = found.get("reference resistance", 50.0)
     if not ohms > 0:
         raise MeasurementError(f"{path} line {number}: reference resistance {ohms} is not above 0")
-    return unit, form, ohms
+    return found.get("frequency unit", 1e9), found.get("format", "ma"), ohms
 
 
 def complex_pairs(values, form):
