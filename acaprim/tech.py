@@ -88,25 +88,49 @@ RPPD_CUT_UM = 0.16
 RPPD_CUT_PITCH_UM = 0.34
 RPPD_CUT_INSET_UM = 0.07
 
+# Both views carry the same body on the drawn l and w. The schematic's heads are the card's end
+# term rzspec / w (35 ohm um), which includes the contacts. The extracted netlist keeps the card
+# with postsim=1, whose heads are (rzspec - rqrc) / w, and Magic's cut resistance stands as a
+# resistor at each port and inside each series joint. Nothing is counted twice, because postsim
+# takes off exactly the card's contact share before Magic adds its own. The two contact figures
+# disagree on narrow heads, though (9 ohm from rqrc against 15 ohm for the single cut of a 0.5 um
+# head), so the length is sized to the mean of both views, and each view then stands about
+# 6 ohm from the asked value at 0.5 um.
 
-def rppd_segment_ohm(width_um, length_um):
-    """One straight segment as the kit's model gives it in a schematic, body and both heads."""
-    return RPPD_SHEET_OHM * length_um / (width_um + RPPD_WIDTH_BIAS_UM) + 2 * RPPD_HEAD_OHM_UM / width_um
+
+def rppd_body_ohm(width_um, length_um):
+    return RPPD_SHEET_OHM * length_um / (width_um + RPPD_WIDTH_BIAS_UM)
 
 
 def rppd_head_cuts(width_um):
     return int((width_um - 2 * RPPD_CUT_INSET_UM - RPPD_CUT_UM) / RPPD_CUT_PITCH_UM + 1e-6) + 1
 
 
+def rppd_head_ohm(width_um, extracted):
+    """One head's end resistance, as the schematic or the extracted netlist carries it."""
+    if not extracted:
+        return RPPD_HEAD_OHM_UM / width_um
+    return (RPPD_HEAD_OHM_UM - RPPD_POSTSIM_HEAD_OHM_UM) / width_um + RPPD_CUT_OHM / rppd_head_cuts(width_um)
+
+
+def rppd_segment_ohm(width_um, length_um):
+    """One straight segment as the kit's model gives it in a schematic, body and both heads."""
+    return rppd_body_ohm(width_um, length_um) + 2 * rppd_head_ohm(width_um, extracted=False)
+
+
 def rppd_segment_extracted_ohm(width_um, length_um):
     """One straight segment after extraction: the postsim model and both heads' contact cuts."""
-    heads = 2 * (RPPD_HEAD_OHM_UM - RPPD_POSTSIM_HEAD_OHM_UM) / width_um + 2 * RPPD_CUT_OHM / rppd_head_cuts(width_um)
-    return RPPD_SHEET_OHM * length_um / (width_um + RPPD_WIDTH_BIAS_UM) + heads
+    return rppd_body_ohm(width_um, length_um) + 2 * rppd_head_ohm(width_um, extracted=True)
+
+
+def rppd_segment_sized_ohm(width_um, length_um):
+    """The mean of the schematic and the extracted segment, which the length is sized to."""
+    return (rppd_segment_ohm(width_um, length_um) + rppd_segment_extracted_ohm(width_um, length_um)) / 2
 
 
 def rppd_segment_length(width_um, ohm):
-    """Body length on the drawing grid that gives a straight segment of the asked extracted resistance."""
-    body = ohm - (rppd_segment_extracted_ohm(width_um, 0.0))
+    """Body length on the drawing grid that puts the mean of both views at the asked resistance."""
+    body = ohm - rppd_segment_sized_ohm(width_um, 0.0)
     length = body * (width_um + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM
     return round(length / GRID_UM) * GRID_UM if length > 0 and math.isfinite(length) else length
 

@@ -78,7 +78,7 @@ rppd array
 
 The ports are A, B and VSS. Segments are straight (b = 0) and stand side by side, 0.9 µm apart body to body. Series segments are joined head to head in Metal1, alternating between the two ends. Parallel segments have both ends joined. Two VSS straps run beyond the heads, with a tab from every dummy head, and meet a ptap1 tie at the left of the row.
 
-The segment length is found from the kit's rppd model card for the resistance after extraction, which is what the sign-off row ``rppd_value`` compares with the asked value. An extracted rppd uses the model's postsim form, which takes 4.5 Ω·µm off each head, and Magic adds 15 Ω for each poly contact cut in the head's contact bar. For a 0.5 µm segment the extracted value is therefore about 12 Ω above the schematic value. The subcircuit's title line gives that extracted typical value.
+The segment length is found from the kit's rppd model card so that the mean of the schematic and the extracted resistance equals the asked value, and the sign-off row ``rppd_value`` holds the worse of the two views to 2 %. An extracted rppd uses the model's postsim form, which takes 4.5 Ω·µm off each head, and Magic adds 15 Ω for each poly contact cut in the head's contact bar. The kit's model counts 9 Ω for the contacts of a 0.5 µm head where Magic gives 15 Ω, so a 0.5 µm segment reads about 12 Ω more extracted than in the schematic, and each view stands about 6 Ω from the asked value. Nothing is counted twice, because the postsim form drops exactly the model's own contact share. The subcircuit's title line gives both typical values.
 
 cap_cmim array
 --------------
@@ -201,19 +201,19 @@ The figures below come from ``signoff run signoff/primitives.toml`` on this mach
    * - ``rppd_410r_w0p5``
      - 410 Ω, one 0.5 µm segment, no dummies
      - smallest legal array
-     - 411.0 Ω, 0.24 % above
+     - 416.1 Ω extracted, 404.1 Ω in the schematic, 1.48 %
    * - ``rppd_310r_w2``
      - 310 Ω, two series 2 µm segments
      - the amplifier's feedback resistor RF
-     - 311.1 Ω, 0.37 % above
+     - 311.1 Ω extracted, 309.1 Ω in the schematic, 0.37 %
    * - ``rppd_200r_w4_par``
      - 200 Ω, two parallel 4 µm segments
      - the amplifier's load RL
-     - 200.9 Ω, 0.45 % above
+     - 201.1 Ω extracted, 199.9 Ω in the schematic, 0.53 %
    * - ``rppd_50k_w1``
      - 50 kΩ, sixteen series 1 µm segments
      - the comparator's bias resistor
-     - 50.0 kΩ, 0.004 % above
+     - 50.02 kΩ extracted, 50.00 kΩ in the schematic, 0.045 %
    * - ``cmim_min``
      - one 2.4 µm unit
      - smallest legal array

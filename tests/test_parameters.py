@@ -54,7 +54,7 @@ def test_rppd_rejects(name, value):
 
 
 def test_rppd_segment_too_short():
-    # two 2 um segments in series need at least about 2 x 95.9 ohm after extraction
+    # two 2 um segments in series need at least about 2 x 99.9 ohm, the mean of the schematic and the extracted value
     print("rppd_array asks 190 ohm of two 2 um segments")
     with pytest.raises(ParameterError) as raised:
         run_rppd(ohms=190.0)

@@ -25,14 +25,14 @@ def check(width, segments, ohms=None, length=None, connection="series", dummies=
         share = ohms / segments if connection == "series" else ohms * segments
         length = tech.rppd_segment_length(width, share)
         if not length >= tech.RPPD_MIN_LENGTH_UM:
-            least = tech.rppd_segment_extracted_ohm(width, tech.RPPD_MIN_LENGTH_UM)
+            least = tech.rppd_segment_sized_ohm(width, tech.RPPD_MIN_LENGTH_UM)
             least = least * segments if connection == "series" else least / segments
             raise params.ParameterError("ohms", ohms, f"needs segments shorter than the kit's {tech.RPPD_MIN_LENGTH_UM} um; at least {least:.1f} ohm here")
     return params.length("length", length, tech.RPPD_MIN_LENGTH_UM)
 
 
 def typical_ohms(width, length, segments, connection, extracted=True):
-    """Typical array resistance after extraction, or as the schematic simulates it."""
+    """Typical array resistance after extraction, or as the schematic simulates it, without the Metal1 joints."""
     one = (tech.rppd_segment_extracted_ohm if extracted else tech.rppd_segment_ohm)(width, length)
     return one * segments if connection == "series" else one / segments
 
@@ -40,8 +40,10 @@ def typical_ohms(width, length, segments, connection, extracted=True):
 def schematic(name, width, segments, ohms=None, length=None, connection="series", dummies=1):
     length = check(width, segments, ohms, length, connection, dummies)
     value = typical_ohms(width, length, segments, connection)
+    drawn = typical_ohms(width, length, segments, connection, extracted=False)
     circuit = spice.Subcircuit(name, ["A", "B", "VSS"],
-                               comment=f"rppd_array w={width} l={length} segments={segments} {connection} dummies={dummies}, typical {value:.2f} ohm")
+                               comment=f"rppd_array w={width} l={length} segments={segments} {connection} dummies={dummies}, "
+                                       f"typical {drawn:.2f} ohm in the schematic, {value:.2f} ohm extracted")
     size = f"w={spice.number(width)} l={spice.number(length)} b=0"
     for index in range(1, segments + 1):
         if connection == "parallel":

@@ -1,7 +1,7 @@
 """rppd arrays signed off"""
 
 RPPD_ARRAYS = {
-    # smallest legal array
+    # smallest legal array, whose two views stand about 6 ohm either side of 410 ohm
     "rppd_410r_w0p5": dict(width=0.5, segments=1, ohms=410.0, dummies=0),
     # the amplifier's feedback resistor RF
     "rppd_310r_w2": dict(width=2.0, segments=2, ohms=310.0),
