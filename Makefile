@@ -10,7 +10,7 @@ all: deps build test checks signoff
 
 # Install the Python packages only where one is missing
 deps:
-	@$(PYTHON) -c "import klayout.db, klayout.pex, numpy, pytest, skrf" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import klayout.db, klayout.pex, numpy, pytest, scipy, skfem, skrf" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # The kit's PCell library writes preprocessed modules under TMPDIR by fixed names, so two builds at
 # once (signoff plants its faults in parallel) remove each other's files. Give each build its own.
