@@ -37,10 +37,14 @@ LAYERS = {
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "PolyRes": (128, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
 }
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1", "TopMetal2": "TopVia2"}
 
 # Drawing grid and database unit
 DBU_UM = 0.001
@@ -52,13 +56,14 @@ METAL_SPACE_UM = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21
 # wide-line spacing (M1.e, Mn.e): lines over 0.3 um (Metal1) or 0.39 um wide, run over 1 um
 METAL_WIDE_SPACE_UM = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24}
 # Cut size, space, space in arrays of more than 3 rows and 3 columns (V1.b1 to V4.b1), and the
-# enclosure drawn on both metals (TV1.d for TopVia1)
+# enclosure drawn on both metals (TV1.d for TopVia1, TV2.c and TV2.d for TopVia2)
 VIAS = {
     "Via1": dict(size=0.19, space=0.22, array_space=0.29, enclosure=0.05),
     "Via2": dict(size=0.19, space=0.22, array_space=0.29, enclosure=0.05),
     "Via3": dict(size=0.19, space=0.22, array_space=0.29, enclosure=0.05),
     "Via4": dict(size=0.19, space=0.22, array_space=0.29, enclosure=0.05),
     "TopVia1": dict(size=0.42, space=0.42, array_space=0.42, enclosure=0.42),
+    "TopVia2": dict(size=0.9, space=1.06, array_space=1.06, enclosure=0.5),
 }
 VIA_ENCLOSURE_UM = 0.05
 ACTIV_SPACE_UM = 0.21

@@ -23,14 +23,14 @@ VIAS = [(tech.VIA_BELOW[above], below, above) for below, above in zip(tech.METAL
 # lines give milliohm for the variants (), (hrhc) and (lrhc). The typical values are the same as RPSQ
 # and RPV in the kit's stack, libs.tech/parasitics/itf/sg13g2_typ.itf.
 SHEET_OHM = {
-    "typical": {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088, "TopMetal1": 0.018},
-    "high": {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021},
-    "low": {"Metal1": 0.085, "Metal2": 0.073, "Metal3": 0.073, "Metal4": 0.073, "Metal5": 0.073, "TopMetal1": 0.015},
+    "typical": {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011},
+    "high": {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021, "TopMetal2": 0.015},
+    "low": {"Metal1": 0.085, "Metal2": 0.073, "Metal3": 0.073, "Metal4": 0.073, "Metal5": 0.073, "TopMetal1": 0.015, "TopMetal2": 0.007},
 }
 CUT_OHM = {
-    "typical": {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2},
-    "high": {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0},
-    "low": {"Via1": 5.0, "Via2": 5.0, "Via3": 5.0, "Via4": 5.0, "TopVia1": 1.0},
+    "typical": {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1},
+    "high": {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0, "TopVia2": 2.2},
+    "low": {"Via1": 5.0, "Via2": 5.0, "Via3": 5.0, "Via4": 5.0, "TopVia1": 1.0, "TopVia2": 0.5},
 }
 # The extractor takes ohm um2, so a cut of the drawn size (the AREA of each via in the ITF stack) gets
 # exactly the resistance above.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the plan of acaprim, the case that shows it, its severity, the fix taken and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and is open. The parts are numbered as in the plan's order of work:
+Each finding against acaprim is listed here with the case that shows it, its severity, the fix that was taken and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names that part and stays open. The parts are those of the order of work:
 
 1. repository, npn and rppd arrays, primitive sign-off in CI
 2. cap_cmim array, mirror, guard ring, shielded line, own layout checks
@@ -251,3 +251,38 @@ Concrete cases were worked through the changes in ``doc/plan_changes.rst``, with
      - low
      - The soa bench reads the startup bench's saved transients.
      - CI's total time. Open, part 5.
+
+Repairs found by measuring the primitives
+-----------------------------------------
+
+These faults were found after parts 1 to 3 had landed, by computing the primitive figures a second way and by making single-line changes to the own checks to see which ones the tests catch. Each is fixed in the primitives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The shield isolation rested on Magic's extraction, which couples a sidewall only to its nearest neighbour and so sees no coupling past a grounded side line. The project's cross-section solve gave 1.13 fF between line and aggressor on ``shield_m3_w1_l300_agg`` (Magic 0.014 fF) and 2.05 fF on ``shield_tm1_w4_l500_agg`` (Magic none). With the solved coupling the isolation bench read 54.0 dB and 49.1 dB, below the 60 dB of the specification, where it had printed 71.6 dB and 68.5 dB.
+     - high
+     - ``acaprim.xsection`` solves the drawn cross-section in the kit's stack, and the isolation bench takes the larger of the extracted and the solved coupling in both of its decks. The shielded line gained a ground cover one metal above the line, joined to the side lines by a third via fence, and the own shield check requires it. The solved coupling is now 0.0005 fF and 0.014 fF, and ``signoff run signoff/primitives.toml`` gives at least 70.2 dB (``shield_m3_w1_l300_agg`` at slow_cold), set by the VSS metal's resistance.
+     - ``tests/test_xsection.py`` (parallel plates, series dielectrics, stripline, and Magic on the unshielded pair), ``tests/test_shielded_line.py`` (the larger coupling in both orders, the hand case with a solved coupling, the VSS network against its sheets), the shield check cases ``shield_cover_gap`` and ``shield_no_cover``, the fault ``shield_cover_removed`` (must fail row shield_isolation) and row shield_isolation in ``signoff/primitives.toml``.
+   * - M2
+     - The guard-ring check counted a ring as closed when its layer covered the device itself. A ptap ring with a gap in its Metal1 and a top-level Metal1 box over the device was reported closed on Metal1.
+     - high
+     - The ring is the polygon of tie Activ whose hole holds the device, and every other layer is closed only when free space from the cell's edge cannot reach the inside of that hole.
+     - ``tests/test_checks.py``, cases ``guard_ptap_gap_metal1_over_device``, ``guard_ptap_gap_metal1_strap`` (both must fail), ``guard_ptap_gap_metal1_bridged`` and ``guard_ptap_metal1_over_device`` (both must pass).
+   * - M3
+     - ``rppd_410r_w0p5`` read 0.24 % extracted but -2.69 % on the kit's model with the drawn l and w, because the length was sized to Magic's 15 Ω for the single contact cut of a 0.5 µm head while the model card counts 9 Ω. Nothing is counted twice, because the model's postsim form drops exactly the card's contact share.
+     - medium
+     - The rppd bench simulates the schematic netlist beside the extracted one and reports the larger error, and the length is sized to the mean of both views. The 410 Ω cell now reads 1.48 % extracted and -1.45 % in the schematic.
+     - ``tests/test_rppd_model.py`` (the worse view in both orders, the formulas against ngspice, both views of every size) and row rppd_value.
+   * - M4
+     - ``guard_ring`` accepted ``diode=False`` and then wrote a subcircuit without a device, which the sign-off LVS refuses. Four rings drawn with legal parameters (seed 1225) were DRC clean and none passed LVS.
+     - medium
+     - A ring drawn as its own cell must hold its antenna diode, and ``diode=False`` is refused with an error that points to ``ring()`` for rings drawn inside another cell.
+     - ``tests/test_guard_ring.py::test_cell_without_diode_refused`` for ptap and ntap.

@@ -159,16 +159,32 @@ Guard ring
 Shielded line
 -------------
 
-``shielded_line(layout, name, layer, width, length, gap, shield_width=None, aggressor=False)`` draws a straight line on ``layer`` (Metal3 to TopMetal1) between grounded side lines at ``gap``, over a ground plane two metals below, with via fences from the side lines to the plane and ptap ties under both ends of the plane. The ports are A (the line), VSS and, with ``aggressor``, AGG, a line of the same width 2 µm outside the outer edge of the shield. Each line ends on the drain of an off sg13_lv NMOS, which gives LVS its device and each far end its own node. The cell lists A as shielded for the own shield check.
+``shielded_line(layout, name, layer, width, length, gap, shield_width=None, aggressor=False)`` draws a straight line on ``layer`` (Metal3 to TopMetal1) between grounded side lines at ``gap``, over a ground plane two metals below and under a ground cover one metal above. Via fences on a 2 µm pitch join each side line to a strip under it, the strip to the plane, and the side line to the cover, and ptap ties sit under both ends of the plane. The side lines must be wide enough to hold the cuts of both fences, so ``shield_width`` is at least 0.29 µm on Metal3 and Metal4, 1.26 µm on Metal5 and 1.9 µm on TopMetal1 (TopVia2 with its enclosure). The plane and the cover are at most 30 µm wide, the width above which the kit asks for slits.
 
-The isolation bench drives the aggressor from a 50 Ω source, terminates every other end in 50 Ω and reads the victim's worse end at 10 GHz. Because the extraction returns every capacitor to VSS at the VSS pin itself, the bench also runs a second deck in which the extracted capacitance is spread over ten sections and returns to the VSS label through the VSS metal's resistance, extracted with ``acaprim/wiring.py``. The figure is the worse of the two decks. Inductance is not modelled.
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - description
+   * - A
+     - the shielded line, labelled at its near end
+   * - VSS
+     - side lines, plane, cover and substrate ties
+   * - AGG
+     - with ``aggressor``, a line of the same width 2 µm outside the outer edge of the shield, outside the plane and the cover
+
+Each line ends on the drain of an off sg13_lv NMOS, which gives LVS its device and each far end its own node. The cell lists A as shielded, with its cover metal, for the own shield check.
+
+The isolation bench drives the aggressor from a 50 Ω source, terminates every other end in 50 Ω and reads the victim's worse end at 10 GHz. Magic's extraction couples a wire's sidewall only to its nearest neighbour, so it cannot see coupling past a grounded line between two wires. The bench therefore also solves the drawn cross-section at the middle of the line with ``acaprim.xsection`` (described in ``doc/xsection.rst``) and uses the larger of the extracted and the solved coupling between A and AGG in both of its decks. Because the extraction returns every capacitor to VSS at the VSS pin itself, the second deck spreads the capacitance over ten sections and returns it to the VSS label through the VSS metal's resistance, extracted with ``acaprim/wiring.py``. The figure is the worse of the two decks. Inductance is not modelled.
+
+Without the cover, the side lines alone bought only about 10 dB. The solve gave 1.13 fF of coupling on ``shield_m3_w1_l300_agg`` and 2.05 fF on ``shield_tm1_w4_l500_agg``, where Magic gave 0.014 fF and none, and the bench then read 54.0 dB and 49.1 dB, below the 60 dB of the specification. With the cover the solve gives 0.0005 fF and 0.014 fF, so the figure is now set by the VSS metal's resistance and not by the direct coupling. The fault ``shield_cover_removed`` takes the cover away again and must fail the isolation row, which it does at 49.1 dB.
 
 Own layout checks
 -----------------
 
 ``make checks`` runs ``python3 -m acaprim.checks --lists build/checks build/gds/*.gds`` on every built cell. It checks LU.b, the wide-metal spacing rules, the guard rings and the shields, and takes each cell's guarded devices and shielded nets from the list that its generator writes. ``acaprim/checks/README.md`` describes each check.
 
-Two faults are planted by ``signoff`` in a copy of the project, each a patch in ``tests/faults/``. With the npn arrays' guard ring removed, the guard-ring check must fail. With the shielded lines' side lines and fences removed, the shield check must fail.
+Two faults are planted by ``signoff`` in a copy of the project, each a patch in ``tests/faults/``. With the npn arrays' guard ring removed, the guard-ring check must fail. With the shielded lines' side lines, cover and fences removed, the shield check must fail.
 
 Signed-off sizes
 ----------------
@@ -269,11 +285,11 @@ The figures below come from ``signoff run signoff/primitives.toml`` on this mach
    * - ``shield_m3_w1_l300``, ``shield_m3_w1_l300_agg``
      - Metal3, 1 µm wide, 300 µm long, 1 µm gap
      - the AC-coupled comparator input
-     - isolation 71.6 dB (slow_cold)
+     - isolation 70.2 dB (slow_cold)
    * - ``shield_tm1_w4_l500``, ``shield_tm1_w4_l500_agg``
      - TopMetal1, 4 µm wide, 500 µm long, 2 µm gap
      - a long line
-     - isolation 68.5 dB (slow_cold)
+     - isolation 72.7 dB (slow_cold)
 
 The mirror bench forces the reference current into REF and holds OUT at REF's voltage. The sg13_lv mirrors run from the corner's 1.2 V supply and the sg13_hv mirrors from 2.5 V scaled by the same corner factor. The bench currents are given per µm of reference width in ``acaprim/sizes/mirror.py``.
 

@@ -220,9 +220,14 @@ SHIELD = {
     "shield_complete": (0, 0.0),
     "shield_side_gap": (1, 1.0),
     "shield_plane_gap": (1, 0.0),
+    "shield_cover_gap": (1, 0.0),
+    "shield_no_cover": (1, 0.0),
     "shield_foreign_side": (1, 20.0),
+    "shield_foreign_between": (1, 20.0),
     "shield_side_at_reach": (0, 0.0),
     "shield_side_beyond_reach": (1, 20.0),
+    "shield_wide_at_reach": (0, 0.0),
+    "shield_wide_beyond_reach": (1, 20.0),
 }
 
 
@@ -233,9 +238,12 @@ def test_shield(cases, name):
     result = select(run(cases, name), "shield")
     assert len(result.violations) == violations
     assert result.worst == pytest.approx(missing, abs=1e-6)
-    if name == "shield_plane_gap":
+    if name in ("shield_plane_gap", "shield_cover_gap"):
+        kind, metal = ("plane", "Metal1") if name == "shield_plane_gap" else ("cover", "Metal4")
         assert (result.violations[0].x, result.violations[0].y) == pytest.approx((10.0, 0.25))
-        assert "1.000 x 0.500 um" in result.violations[0].text
+        assert f"1.000 x 0.500 um of it without a VSS {kind} on {metal}" in result.violations[0].text
+    if name == "shield_no_cover":
+        assert "20.000 x 0.500 um of it without a VSS cover on Metal4" in result.violations[0].text
 
 
 # inputs that cannot be judged
@@ -280,9 +288,12 @@ def test_garbled_gds(cases, tmp_path):
     ('[]', "expected an object"),
     ('{"guarded": [{"devices": "nmos"}]}', "exactly the keys"),
     ('{"guarded": [{"devices": "nmos", "ring": "nokit"}]}', "is not one of"),
-    ('{"shielded": [{"net": "SIG", "layer": "Metal9", "ground": "VSS"}]}', "is not one of"),
+    ('{"shielded": [{"net": "SIG", "layer": "Metal9", "ground": "VSS", "cover": "Metal4"}]}', "is not one of"),
+    ('{"shielded": [{"net": "SIG", "layer": "Metal3", "ground": "VSS"}]}', "exactly the keys"),
+    ('{"shielded": [{"net": "SIG", "layer": "Metal3", "ground": "VSS", "cover": "Metal7"}]}', "is not one of"),
+    ('{"shielded": [{"net": "SIG", "layer": "Metal3", "ground": "VSS", "cover": "Metal3"}]}', "does not lie above"),
     ('{"guard": []}', "unknown keys"),
-], ids=["missing", "garbled", "not_an_object", "missing_key", "bad_ring", "bad_layer", "unknown_key"])
+], ids=["missing", "garbled", "not_an_object", "missing_key", "bad_ring", "bad_layer", "no_cover_key", "bad_cover", "cover_not_above", "unknown_key"])
 def test_bad_list(cases, tmp_path, text, words):
     print(f"list {text!r}")
     shutil.copy(cases / "guard_ptap_closed.gds", tmp_path)

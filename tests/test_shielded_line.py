@@ -29,13 +29,14 @@ BAD = [
     (NARROW, "length", 1.995), (GOOD, "length", 300.0012), (GOOD, "length", math.inf), (GOOD, "length", "300"),
     (NARROW, "gap", 0.205), (GOOD, "gap", 0.235), (GOOD | {"width": 10.5}, "gap", 0.595), (TOP, "gap", 1.635),
     (GOOD, "gap", math.nan), (GOOD, "gap", "1u"),
-    (NARROW, "shield_width", 0.285), (TOP, "shield_width", 1.635), (GOOD, "shield_width", math.nan), (GOOD, "shield_width", "1"),
+    # a TopMetal1 side line holds TopVia2 cuts of 0.9 um with 0.5 um on each side
+    (NARROW, "shield_width", 0.285), (TOP, "shield_width", 1.895), (GOOD, "shield_width", math.nan), (GOOD, "shield_width", "1"),
     (GOOD, "aggressor", "yes"), (GOOD, "shield", 1),
     # the plane, 2 x 4 + 2 x 1 + width, is at most 30 um
     (GOOD | {"gap": 4.0}, "width", 20.005),
 ]
 
-AT_LIMITS = [NARROW, GOOD | {"gap": 0.24}, GOOD | {"width": 10.5, "gap": 0.6}, TOP | {"gap": 1.64, "shield_width": 1.64, "width": 1.64},
+AT_LIMITS = [NARROW, GOOD | {"gap": 0.24}, GOOD | {"width": 10.5, "gap": 0.6}, TOP | {"gap": 1.64, "shield_width": 1.9, "width": 1.64},
              GOOD | {"gap": 4.0, "width": 20.0}]
 
 
@@ -53,13 +54,14 @@ def test_rejects(good, name, value):
 def test_at_limits(parameters):
     print(f"shielded_line at its limits: {parameters}")
     circuit, _ = shielded_line.schematic("shield_test", **parameters)
-    assert circuit.lists == {"shielded": [{"net": "A", "layer": parameters["layer"], "ground": "VSS"}]}
+    cover = {"Metal3": "Metal4", "TopMetal1": "TopMetal2"}[parameters["layer"]]
+    assert circuit.lists == {"shielded": [{"net": "A", "layer": parameters["layer"], "ground": "VSS", "cover": cover}]}
 
 
 # nets read back from the GDS
 
 class Traced:
-    """A built cell with its nets traced from Metal1 to TopMetal1 and named by their labels."""
+    """A built cell with its nets traced from Metal1 to TopMetal2 and named by their labels."""
 
     def __init__(self, path):
         self.layout = db.Layout()
@@ -105,7 +107,7 @@ def test_nets_readback(built, name):
     shield_width = asked.get("shield_width") or shielded_line.fence_width(layer)
     rows = shielded_line.rows(asked["width"], asked["gap"], shield_width, asked.get("aggressor", False))
     index = tech.METALS.index(layer)
-    middle, plane = tech.METALS[index - 1], tech.METALS[index - 2]
+    middle, plane, cover = tech.METALS[index - 1], tech.METALS[index - 2], shielded_line.cover_metal(layer)
     cell = Traced(built / "gds" / f"{name}.gds")
 
     # probe each line at both ends and in the middle
@@ -114,25 +116,28 @@ def test_nets_readback(built, name):
         for row in rows:
             found.setdefault(row, set()).add(cell.net(layer, x, sum(rows[row]) / 2))
         found.setdefault("plane", set()).add(cell.net(plane, x, sum(rows["A"]) / 2))
+        found.setdefault("cover", set()).add(cell.net(cover, x, sum(rows["A"]) / 2))
         for row in ("low", "high"):
             found.setdefault(f"{row} strip", set()).add(cell.net(middle, x, sum(rows[row]) / 2))
     print(f"{name}: nets {found}")
-    expected = {"low": {"VSS"}, "high": {"VSS"}, "A": {"A"}, "plane": {"VSS"}, "low strip": {"VSS"}, "high strip": {"VSS"}}
+    expected = {"low": {"VSS"}, "high": {"VSS"}, "A": {"A"}, "plane": {"VSS"}, "cover": {"VSS"}, "low strip": {"VSS"},
+                "high strip": {"VSS"}}
     if asked.get("aggressor"):
         expected["AGG"] = {"AGG"}
     assert found == expected
 
-    # ground beside the signal and under it over the whole length
+    # ground beside the signal, under it and over it over the whole length
     dbu = cell.layout.dbu
-    ground, under = cell.shapes("VSS", layer), cell.shapes("VSS", plane)
+    ground, under, over = cell.shapes("VSS", layer), cell.shapes("VSS", plane), cell.shapes("VSS", cover)
     for row in ("low", "high"):
         assert (db.Region(row_box(cell.layout, length, rows[row])) - ground).is_empty(), f"{row} side line has a gap"
     assert (db.Region(row_box(cell.layout, length, rows["A"])) - under).is_empty(), "the plane has a gap under the signal"
+    assert (db.Region(row_box(cell.layout, length, rows["A"])) - over).is_empty(), "the cover has a gap over the signal"
     signal = cell.shapes("A", layer)
     assert signal.count() == 1 and signal.bbox() == row_box(cell.layout, length, rows["A"])
 
-    # every fence cut on the ground net, both levels, on both side lines, no farther apart than the fence pitch
-    for via in (tech.VIA_BELOW[layer], tech.VIA_BELOW[middle]):
+    # every fence cut on the ground net, all three levels, on both side lines, no farther apart than the fence pitch
+    for via in (tech.VIA_BELOW[layer], tech.VIA_BELOW[middle], tech.VIA_BELOW[cover]):
         for row in ("low", "high"):
             inside = [cut for cut in cell.cuts(via) if rows[row][0] <= cut.center().y <= rows[row][1] and cut.right <= length]
             nets = {cell.net(via, cut.center().x, cut.center().y) for cut in inside}
@@ -210,7 +215,8 @@ def open_line(tmp_path_factory):
                           env=kit_environment(), capture_output=True, text=True)
     if done.returncode != 0:
         pytest.fail(f"build failed:\n{done.stdout}\n{done.stderr}")
-    done = subprocess.run(["signoff", "extract", "tests/cases/shield_open.toml", "-D", f"built={out}", "--to", str(out / "extracted")],
+    done = subprocess.run(["signoff", "extract", "tests/cases/shield_open.toml", "-D", f"built={out}", "--to", str(out / "extracted"),
+                           "--out", str(out / "signoff")],
                           cwd=ROOT, env=kit_environment(), capture_output=True, text=True)
     print(done.stdout.strip())
     if done.returncode != 0:
@@ -252,3 +258,72 @@ def test_ground_network_against_closed_form(deck_folder, spiceinit):
     print(f"ground line of {ohms} ohm, Cvg {victim * 1e15:.0f} fF, Cag {aggressor * 1e15:.0f} fF: "
           f"{figure:.2f} dB simulated, {expected:.2f} dB in closed form")
     assert figure == pytest.approx(expected, abs=0.2)
+
+
+# coupling past the shield
+
+@pytest.mark.parametrize("extracted_farads, solved_farads", [(1e-15, 2e-15), (2e-15, 1e-15), (0.0, 3e-17), (3e-17, 0.0)])
+def test_takes_the_larger_coupling(extracted_farads, solved_farads):
+    print(f"coupling {extracted_farads:g} F extracted, {solved_farads:g} F solved")
+    assert shield_isolation.taken_coupling(extracted_farads, solved_farads) == max(extracted_farads, solved_farads)
+
+
+@pytest.mark.parametrize("extracted_farads, solved_farads", [(1e-15, math.nan), (math.inf, 1e-15), (1e-15, -1e-18), (-1e-18, 0.0)])
+def test_coupling_refuses(extracted_farads, solved_farads):
+    print(f"coupling {extracted_farads:g} F extracted, {solved_farads:g} F solved must fail")
+    with pytest.raises(bench.BenchError):
+        shield_isolation.taken_coupling(extracted_farads, solved_farads)
+
+
+@pytest.mark.parametrize("coupling", [20e-15, 5e-15])
+def test_hand_case_with_solved_coupling(deck_folder, spiceinit, coupling):
+    """The hand case's 10 fF raised to 20 fF adds 10 fF, half at each end; 5 fF is below it and changes nothing."""
+    cell = extracted(CASES / "shield_hand.spice")
+    taken = shield_isolation.taken_coupling(cell.between("A", "AGG"), coupling)
+    figure, near, far = shield_isolation.simulate(shield_isolation.extracted_deck(cell, deck_folder / "header.spice", taken),
+                                                  deck_folder / "hand.sp", spiceinit)
+    expected = -20 * math.log10(OMEGA * taken * 25.0)
+    print(f"hand case with {coupling * 1e15:g} fF solved: {figure:.3f} dB simulated, {expected:.3f} dB from w Cc 25 ohm")
+    assert figure == pytest.approx(expected, abs=0.1)
+
+
+def test_ladder_spreads_the_given_coupling(deck_folder):
+    cell = extracted(CASES / "shield_ground.spice")
+    attach = {(side, index): "0" for index in range(shield_isolation.SECTIONS) for side in ("low", "high")}
+    text = shield_isolation.ladder_deck(cell, [], attach, deck_folder / "header.spice", 30e-15)
+    couplers = [line.split() for line in text.splitlines() if line.startswith("Cva")]
+    print(f"30 fF between the lines over {len(couplers)} sections")
+    assert len(couplers) == shield_isolation.SECTIONS
+    assert sum(float(words[3]) for words in couplers) == pytest.approx(30e-15)
+
+
+# The VSS metal of a shield cell carries current along its length in the plane, the strips, the side
+# lines and the cover at once. The extracted network reads 7 % (TopMetal1, typical) to 23 % (Metal3,
+# high) above this sum of the sheets, more where the cuts are worse, although the current should
+# share out between the layers within about 10 um of each port. The extractor's square counting
+# between the many cut nodes is the likely cause. The excess errs towards less isolation, so the
+# bound accepts it, and still fails a factor of 2 or a network below the sheets' sum.
+@pytest.mark.parametrize("name", ["shield_m3_w1_l300_agg", "shield_tm1_w4_l500_agg"])
+@pytest.mark.parametrize("corner", ["typical", "high", "low"])
+def test_ground_network_against_sheets(built, name, corner):
+    from acaprim import wiring
+    asked = sizes.SHIELDED_LINES[name]
+    layer, length = asked["layer"], asked["length"]
+    rows = shielded_line.rows(asked["width"], asked["gap"], asked["shield_width"])
+    height = rows["high"][1]
+    index = tech.METALS.index(layer)
+    sheets = wiring.SHEET_OHM[corner]
+    widths = {tech.METALS[index - 2]: height, tech.METALS[index - 1]: 2 * asked["shield_width"], layer: 2 * asked["shield_width"],
+              shielded_line.cover_metal(layer): height}
+    siemens_um = sum(width / sheets[metal] for metal, width in widths.items())
+
+    resistors, attach = shield_isolation.ground_network(name, corner, built / "gds" / f"{name}.gds")
+    network = wiring.Network(resistors, {"VSS": "0", **attach})
+    last = shield_isolation.SECTIONS - 1
+    span = (last / shield_isolation.SECTIONS) * length
+    extracted_ohms = network.ohms("VSS", ("low", last)) - network.ohms("VSS", ("low", 0))
+    expected_ohms = span / siemens_um
+    print(f"{name}, {corner} wiring: {extracted_ohms:.4f} ohm along {span:g} um of VSS metal extracted, "
+          f"{expected_ohms:.4f} ohm from the sheets")
+    assert 0.98 * expected_ohms < extracted_ohms < 1.3 * expected_ohms
+    assert network.ohms("VSS", ("high", last)) == pytest.approx(network.ohms("VSS", ("low", last)), rel=0.02)

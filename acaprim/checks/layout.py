@@ -8,7 +8,7 @@ import klayout.db as db
 from . import rules
 from .report import CheckError
 
-LIST_KEYS = {"guarded": ("devices", "ring"), "shielded": ("net", "layer", "ground")}
+LIST_KEYS = {"guarded": ("devices", "ring"), "shielded": ("net", "layer", "ground", "cover")}
 
 
 class Cell:
@@ -140,6 +140,9 @@ def read_lists(path):
                     raise CheckError(f"{path}: ring {entry['ring']!r} is not one of {', '.join(rules.RING_KINDS)}")
         else:
             for entry in entries:
-                if entry["layer"] not in rules.METALS:
-                    raise CheckError(f"{path}: layer {entry['layer']!r} is not one of {', '.join(rules.METALS)}")
+                for field in ("layer", "cover"):
+                    if entry[field] not in rules.METALS:
+                        raise CheckError(f"{path}: {field} {entry[field]!r} is not one of {', '.join(rules.METALS)}")
+                if rules.METALS.index(entry["cover"]) <= rules.METALS.index(entry["layer"]):
+                    raise CheckError(f"{path}: cover {entry['cover']} does not lie above {entry['layer']}")
     return lists

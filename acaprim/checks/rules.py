@@ -8,13 +8,10 @@ LAYERS.update({
     "nSD.block": (7, 21),
     "IND": (27, 0),
     "PWell.block": (46, 21),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "TopMetal2.text": (134, 25),
 })
 
-METALS = tech.METALS + ["TopMetal2"]
-VIA_BELOW = dict(tech.VIA_BELOW, TopMetal2="TopVia2")
+METALS = tech.METALS
+VIA_BELOW = tech.VIA_BELOW
 LOWER_METALS = ["Metal2", "Metal3", "Metal4", "Metal5"]
 
 # LU.b, the largest distance from N+ Activ in the substrate to a contacted substrate tie

@@ -1,4 +1,4 @@
-"""Shields: ground beside and below listed nets"""
+"""Shields: ground beside, below and above listed nets"""
 
 import klayout.db as db
 
@@ -26,7 +26,7 @@ def facing(signal, shield, others, reach):
 
 
 def check_entry(cell, entry):
-    label, metal, ground = entry["net"], entry["layer"], entry["ground"]
+    label, metal, ground, cover_metal = entry["net"], entry["layer"], entry["ground"], entry["cover"]
     name = f"{label} on {metal}"
     signal_nets = cell.nets(label)
     if not signal_nets:
@@ -44,6 +44,7 @@ def check_entry(cell, entry):
 
     shield = cell.net_region(ground_nets, metal)
     plane = cell.net_region(ground_nets, plane_metal)
+    cover = cell.net_region(ground_nets, cover_metal)
     others = cell.region(metal) - signal - shield
     violations = []
 
@@ -57,18 +58,21 @@ def check_entry(cell, entry):
         violations.append(Violation("shield", x, y, f"{name}: {cell.um(piece.length()):.3f} um of its side without "
                                                     f"{ground} on {metal} within {cell.um(reach):.3f} um"))
 
-    # find the ground plane under the whole line
-    bare = (signal - plane).merged()
-    for piece in bare.each():
-        x, y = cell.centre(piece.bbox())
-        box = piece.bbox()
-        violations.append(Violation("shield", x, y, f"{name}: {cell.um(box.width()):.3f} x {cell.um(box.height()):.3f} um "
-                                                    f"of it without a {ground} plane on {plane_metal}"))
+    # find the ground plane under and the cover over the whole line
+    bare = {}
+    for kind, where, region in (("plane", plane_metal, plane), ("cover", cover_metal, cover)):
+        bare[kind] = (signal - region).merged()
+        for piece in bare[kind].each():
+            x, y = cell.centre(piece.bbox())
+            box = piece.bbox()
+            violations.append(Violation("shield", x, y, f"{name}: {cell.um(box.width()):.3f} x {cell.um(box.height()):.3f} um "
+                                                        f"of it without a {ground} {kind} on {where}"))
 
     length = cell.um(edges.length())
     missing = cell.um(open_sides.length())
     summary = (f"{length:.3f} um of sides, {missing:.3f} um without {ground} beside, "
-               f"{cell.um(bare.area() * cell.dbu):.3f} um2 without a {ground} plane on {plane_metal}")
+               f"{cell.um(bare['plane'].area() * cell.dbu):.3f} um2 without a {ground} plane on {plane_metal}, "
+               f"{cell.um(bare['cover'].area() * cell.dbu):.3f} um2 without a {ground} cover on {cover_metal}")
     return Result("shield", summary, name, worst=missing, violations=violations)
 
 

@@ -13,7 +13,7 @@ WIDE_SPACE_UM = 0.24
 WIDE_UM = 0.39
 VERY_WIDE_SPACE_UM = 0.6
 VERY_WIDE_UM = 10.0
-# Slt.c: wider metal needs slits, so the plane stays below it
+# Slt.c: wider metal needs slits, so the plane and the cover stay below it
 PLANE_MAX_UM = 30.0
 MIN_LENGTH_UM = 2.0
 
@@ -40,10 +40,14 @@ GATE_CONTACT_DROP_UM = 0.26
 METAL1_ENDCAP_UM = 0.05
 
 
+def cover_metal(layer):
+    return tech.METALS[tech.METALS.index(layer) + 1]
+
+
 def fence_width(layer):
-    """Narrowest side line that holds a fence cut with its enclosure on both metals."""
-    via = tech.VIAS[tech.VIA_BELOW[layer]]
-    return max(MIN_WIDTH_UM[layer], base.snap(via["size"] + 2 * via["enclosure"]))
+    """Narrowest side line that holds the fence cuts below and above it with their enclosures."""
+    vias = [tech.VIAS[tech.VIA_BELOW[layer]], tech.VIAS[tech.VIA_BELOW[cover_metal(layer)]]]
+    return max([MIN_WIDTH_UM[layer]] + [base.snap(via["size"] + 2 * via["enclosure"]) for via in vias])
 
 
 def least_gap(layer, width, shield_width, length):
@@ -71,7 +75,7 @@ def check(layer, width, length, gap, shield_width, aggressor, shield):
             raise params.ParameterError(name, value, "must be True or False")
     plane = 2 * shield_width + 2 * gap + width
     if plane > PLANE_MAX_UM + 1e-9:
-        raise params.ParameterError("width", width, f"the plane (width + 2 gap + 2 shield_width) is {plane:g} um, at most {PLANE_MAX_UM:g} um (Slt.c)")
+        raise params.ParameterError("width", width, f"the plane and cover (width + 2 gap + 2 shield_width) are {plane:g} um, at most {PLANE_MAX_UM:g} um (Slt.c)")
     return shield_width
 
 
@@ -97,13 +101,14 @@ def schematic(name, layer, width, length, gap, shield_width=None, aggressor=Fals
     if aggressor:
         circuit.add(f"XM2 AGG VSS VSS VSS {LOAD_MODEL} {size}")
     if shield:
-        circuit.lists = {"shielded": [{"net": "A", "layer": layer, "ground": "VSS"}]}
+        circuit.lists = {"shielded": [{"net": "A", "layer": layer, "ground": "VSS", "cover": cover_metal(layer)}]}
     return circuit, shield_width
 
 
 def shielded_line(layout, name, layer, width, length, gap, shield_width=None, aggressor=False, shield=True):
-    """A straight line on layer between grounded side lines, over a plane two metals below, with via
-    fences from the side lines to the plane and substrate ties under both ends of the plane.
+    """A straight line on layer between grounded side lines, over a plane two metals below and under a
+    cover one metal above, with via fences from the side lines to both, and substrate ties under both
+    ends of the plane.
 
     With aggressor, a line of the same width runs AGGRESSOR_SPACE_UM outside the high side line. Without
     shield, the side lines, the strips under them and the fences are left out, and A is not listed as
@@ -122,11 +127,13 @@ def shielded_line(layout, name, layer, width, length, gap, shield_width=None, ag
         base.box(layout, top, layer, 0.0, low, length, high)
     base.box(layout, top, plane, 0.0, 0.0, length, height)
     if shield:
+        cover = cover_metal(layer)
+        base.box(layout, top, cover, 0.0, 0.0, length, height)
         for side in ("low", "high"):
             low, high = found[side]
             base.box(layout, top, layer, 0.0, low, length, high)
             base.box(layout, top, middle, 0.0, low, length, high)
-            _fence(layout, top, layer, middle, length, low, high)
+            _fence(layout, top, [tech.VIA_BELOW[layer], tech.VIA_BELOW[middle], tech.VIA_BELOW[cover]], length, low, high)
 
     # drop each line onto its load past the far end
     load = _load(layout)
@@ -147,9 +154,8 @@ def shielded_line(layout, name, layer, width, length, gap, shield_width=None, ag
     return top, circuit
 
 
-def _fence(layout, top, layer, middle, length, low, high):
-    """Cuts from the side line to the strip below it and from the strip to the plane, on FENCE_PITCH_UM."""
-    vias = [tech.VIA_BELOW[layer], tech.VIA_BELOW[middle]]
+def _fence(layout, top, vias, length, low, high):
+    """Columns of cuts of every via in vias along a side line, on FENCE_PITCH_UM."""
     edge = max(tech.VIAS[via]["enclosure"] + tech.VIAS[via]["size"] / 2 for via in vias)
     count = int((length - 2 * edge) / FENCE_PITCH_UM + 1e-6) + 1
     first = (length - (count - 1) * FENCE_PITCH_UM) / 2

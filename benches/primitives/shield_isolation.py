@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
 
-from acaprim import bench, sizes, wiring  # noqa: E402
+from acaprim import bench, sizes, wiring, xsection  # noqa: E402
 from acaprim.checks.layout import Cell  # noqa: E402
 from acaprim.checks.report import CheckError  # noqa: E402
 from acaprim.layout import shielded_line  # noqa: E402
@@ -113,17 +113,39 @@ def measure():
             "let drive = mag(v(anear))", "print near", "print far", "print drive", ".endc", ".end", ""]
 
 
-def extracted_deck(cell, header):
-    """The extracted cell as signoff hands it, with both far ends brought out as pins."""
+def taken_coupling(extracted, solved):
+    """The larger of the extracted and the solved coupling (F). Magic couples a sidewall only to its
+    nearest neighbour, so it reads almost nothing past a shield line."""
+    for name, value in (("extracted", extracted), ("solved", solved)):
+        if not (math.isfinite(value) and value >= 0):
+            raise bench.BenchError(f"the {name} coupling {value} F is not a capacitance")
+    return max(extracted, solved)
+
+
+def extracted_deck(cell, header, coupling=None):
+    """The extracted cell as signoff hands it, with both far ends brought out as pins. A coupling above
+    the extracted one adds the difference, half at each end of the pair."""
     pins = list(cell.ports) + [cell.far["A"], cell.far["AGG"]]
     nodes = {"A": "vnear", "VSS": "0", "AGG": "anear", cell.far["A"]: "vfar", cell.far["AGG"]: "afar"}
     lines = [f"shield_isolation: {cell.name} as extracted", f'.include "{header}"',
              f".subckt {cell.name}_ends {' '.join(pins)}", *cell.body, ".ends",
              f"X{cell.name} {' '.join(nodes.get(pin, pin) for pin in pins)} {cell.name}_ends"]
+    excess = 0.0 if coupling is None else coupling - cell.between("A", "AGG")
+    if excess > 0:
+        lines += [f"Csolved_near vnear anear {excess / 2:.6g}", f"Csolved_far vfar afar {excess / 2:.6g}"]
     return "\n".join(lines + terminations("vnear", "vfar", "anear", "afar") + measure())
 
 
-def ground_network(name, wiring_corner):
+def solved_coupling(name, path=None):
+    """The cross-section solve of a built cell at the middle of its lines, over their length."""
+    path = ROOT / LAYOUT.format(cell=name) if path is None else path
+    try:
+        return xsection.coupling(path, sizes.SHIELDED_LINES[name]["length"], "A", "AGG", ground="VSS")
+    except xsection.CrossSectionError as error:
+        raise bench.BenchError(str(error)) from None
+
+
+def ground_network(name, wiring_corner, path=None):
     """Resistors of the VSS metal from the layout, with a node on each side line at the middle of every
     section. Returns the resistors and {(side, section): node}, the VSS label being node 0."""
     asked = sizes.SHIELDED_LINES[name]
@@ -131,8 +153,9 @@ def ground_network(name, wiring_corner):
     shield_width = shielded_line.check(layer, asked["width"], length, asked["gap"], asked.get("shield_width"),
                                        asked.get("aggressor", False), asked.get("shield", True))
     found = shielded_line.rows(asked["width"], asked["gap"], shield_width)
-    layout, top = wiring.read(ROOT / LAYOUT.format(cell=name))
-    shapes = _net_shapes(ROOT / LAYOUT.format(cell=name), "VSS")
+    path = ROOT / LAYOUT.format(cell=name) if path is None else path
+    layout, top = wiring.read(path)
+    shapes = _net_shapes(path, "VSS")
 
     dbu = layout.dbu
     ports = {"VSS": wiring.pin_points(layout, top, ["VSS"])["VSS"]}
@@ -164,10 +187,11 @@ def _net_shapes(path, label):
     return {name: cell.net_region(nets, name) for name in wiring.CONDUCTORS + [via for via, _, _ in wiring.VIAS]}
 
 
-def ladder_deck(cell, resistors, attach, header):
+def ladder_deck(cell, resistors, attach, header, coupling=None):
     """The cell as SECTIONS sections along its length: both lines with their extracted resistance, and
     their extracted capacitance to VSS tied to the side lines at each section, so that coupled current
-    returns through the VSS metal to the label. The aggressor's share goes to the nearer (high) side line."""
+    returns through the VSS metal to the label. The aggressor's share goes to the nearer (high) side line.
+    The coupling between the lines is the given one, or else the extracted one."""
     count = SECTIONS
     lines = [f"shield_isolation: {cell.name} with the VSS metal's resistance", f'.include "{header}"']
     for port, prefix in (("A", "v"), ("AGG", "a")):
@@ -176,7 +200,8 @@ def ladder_deck(cell, resistors, attach, header):
         for index, (first, second) in enumerate(zip(nodes, nodes[1:])):
             share = ohms / 2 if index in (0, count) else ohms
             lines.append(f"R{prefix}{index} {first} {second} {max(share, 1e-6):.6g}")
-    victim_ground, aggressor_ground, direct = cell.between("A", "VSS"), cell.between("AGG", "VSS"), cell.between("A", "AGG")
+    victim_ground, aggressor_ground = cell.between("A", "VSS"), cell.between("AGG", "VSS")
+    direct = cell.between("A", "AGG") if coupling is None else coupling
     for index in range(count):
         low, high = attach[("low", index)], attach[("high", index)]
         shares = [("Cvl", f"v{index} {low}", victim_ground / 2), ("Cvh", f"v{index} {high}", victim_ground / 2),
@@ -207,14 +232,19 @@ def main():
 
     # Signoff puts every capacitor to VSS, the substrate's net here, on the VSS pin itself. The second
     # deck returns that current through the VSS metal drawn in the layout, and the worse deck is judged.
+    # Both take the larger of the extracted and the solved coupling between the lines.
     for name in cells:
         cell = Extracted(name, *extracted[name])
-        as_extracted, _, _ = simulate(extracted_deck(cell, files["header"]), files["dir"] / f"{name}.extracted.sp")
+        solved = solved_coupling(name)
+        coupling = taken_coupling(cell.between("A", "AGG"), solved.between)
+        print(f"{name}: C(A, AGG) {cell.between('A', 'AGG') * 1e15:.4f} fF extracted, {solved.between * 1e15:.4f} fF solved; "
+              f"C(A, VSS) {cell.between('A', 'VSS') * 1e15:.2f} fF extracted, {solved.first_to_ground * 1e15:.2f} fF solved; "
+              f"C(AGG, VSS) {cell.between('AGG', 'VSS') * 1e15:.2f} fF extracted", flush=True)
+        as_extracted, _, _ = simulate(extracted_deck(cell, files["header"], coupling), files["dir"] / f"{name}.extracted.sp")
         resistors, attach = ground_network(name, corner)
-        with_ground, _, _ = simulate(ladder_deck(cell, resistors, attach, files["header"]), files["dir"] / f"{name}.ground.sp")
-        print(f"{name}: {as_extracted:.1f} dB as extracted, {with_ground:.1f} dB with the VSS metal's resistance ({corner} wiring); "
-              f"C(A, AGG) {cell.between('A', 'AGG') * 1e15:.4f} fF, C(A, VSS) {cell.between('A', 'VSS') * 1e15:.2f} fF, "
-              f"C(AGG, VSS) {cell.between('AGG', 'VSS') * 1e15:.2f} fF", flush=True)
+        with_ground, _, _ = simulate(ladder_deck(cell, resistors, attach, files["header"], coupling), files["dir"] / f"{name}.ground.sp")
+        print(f"{name}: {as_extracted:.1f} dB as extracted, {with_ground:.1f} dB with the VSS metal's resistance ({corner} wiring), "
+              f"both with {coupling * 1e15:.4f} fF between the lines", flush=True)
         bench.figure("isolation_10g_db", min(as_extracted, with_ground))
 
 

@@ -403,17 +403,19 @@ SHIELD_GAP = 0.5
 SHIELD_WIDTH = 1.0
 
 
-def shield_case(name, side_gap=False, plane_gap=False, foreign=False, net="SIG", ground="VSS", upper_gap=SHIELD_GAP):
-    """A Metal3 line between Metal3 ground lines over a Metal1 ground plane; gaps cut 1 um from the middle."""
+def shield_case(name, side_gap=False, plane_gap=False, cover_gap=False, cover=True, foreign=False, between=False,
+                net="SIG", ground="VSS", upper_gap=SHIELD_GAP, width=SIGNAL_WIDTH):
+    """A Metal3 line between Metal3 ground lines, over a Metal1 ground plane and under a Metal4 cover;
+    gaps cut 1 um from the middle."""
     drawing = Drawing(name)
     middle = SIGNAL_LENGTH / 2
     cut = (middle - 0.5, middle + 0.5)
-    drawing.box("Metal3", 0.0, 0.0, SIGNAL_LENGTH, SIGNAL_WIDTH)
-    drawing.label("Metal3", "SIG", middle, SIGNAL_WIDTH / 2)
+    drawing.box("Metal3", 0.0, 0.0, SIGNAL_LENGTH, width)
+    drawing.label("Metal3", "SIG", middle, width / 2)
 
     # draw the side shields, the upper one cut or on another net
     low = -SHIELD_GAP - SHIELD_WIDTH, -SHIELD_GAP
-    high = SIGNAL_WIDTH + upper_gap, SIGNAL_WIDTH + upper_gap + SHIELD_WIDTH
+    high = width + upper_gap, width + upper_gap + SHIELD_WIDTH
     drawing.box("Metal3", 0.0, low[0], SIGNAL_LENGTH, low[1])
     drawing.label("Metal3", "VSS", 1.0, sum(low) / 2)
     upper = [(0.0, cut[0]), (cut[1], SIGNAL_LENGTH)] if side_gap else [(0.0, SIGNAL_LENGTH)]
@@ -421,12 +423,22 @@ def shield_case(name, side_gap=False, plane_gap=False, foreign=False, net="SIG",
         drawing.box("Metal3", left, high[0], right, high[1])
         drawing.label("Metal3", "OTHER" if foreign else "VSS", left + 1.0, sum(high) / 2)
 
-    # draw the plane two layers below
+    # put a foreign line between the signal and the upper shield
+    if between:
+        drawing.box("Metal3", 0.0, width + 0.21, SIGNAL_LENGTH, width + 0.41)
+        drawing.label("Metal3", "OTHER", 1.0, width + 0.31)
+
+    # draw the plane two layers below and the cover one layer above
     plane = [(-1.0, cut[0]), (cut[1], SIGNAL_LENGTH + 1.0)] if plane_gap else [(-1.0, SIGNAL_LENGTH + 1.0)]
     for left, right in plane:
         drawing.box("Metal1", left, low[0] - 1.0, right, high[1] + 1.0)
         drawing.label("Metal1", "VSS", left + 0.5, 0.0)
-    drawing.lists = {"shielded": [{"net": net, "layer": "Metal3", "ground": ground}]}
+    if cover:
+        lid = [(-1.0, cut[0]), (cut[1], SIGNAL_LENGTH + 1.0)] if cover_gap else [(-1.0, SIGNAL_LENGTH + 1.0)]
+        for left, right in lid:
+            drawing.box("Metal4", left, low[0] - 1.0, right, high[1] + 1.0)
+            drawing.label("Metal4", "VSS", left + 0.5, 0.0)
+    drawing.lists = {"shielded": [{"net": net, "layer": "Metal3", "ground": ground, "cover": "Metal4"}]}
     return drawing
 
 
@@ -434,10 +446,16 @@ SHIELD = {
     "shield_complete": dict(),
     "shield_side_gap": dict(side_gap=True),
     "shield_plane_gap": dict(plane_gap=True),
+    "shield_cover_gap": dict(cover_gap=True),
+    "shield_no_cover": dict(cover=False),
     "shield_foreign_side": dict(foreign=True),
+    "shield_foreign_between": dict(between=True),
     # the upper shield at the check's reach, 2 um, and just beyond it
     "shield_side_at_reach": dict(upper_gap=2.0),
     "shield_side_beyond_reach": dict(upper_gap=2.01),
+    # a 3 um line reaches as far as its width, past the 2 um reach
+    "shield_wide_at_reach": dict(width=3.0, upper_gap=3.0),
+    "shield_wide_beyond_reach": dict(width=3.0, upper_gap=3.01),
     "shield_missing_net": dict(net="NOPE"),
     "shield_missing_ground": dict(ground="GND"),
 }

@@ -11,11 +11,11 @@ acaprim is a Python library that draws layout primitives for the IHP SG13G2 proc
 | guard ring | `acaprim/layout/guard_ring.py` | signed off |
 | shielded line | `acaprim/layout/shielded_line.py` | signed off |
 
-The project's own layout checks (LU.b, wide-metal spacing, guard rings and shields) are in `acaprim/checks/`, and the figures of merit that the benches report (S-parameters, bandwidth, K, NF, intercept and compression points) are in `acaprim.rf`, described in `doc/rf.rst`. The receive path (a 50 Ω shunt-feedback HBT amplifier and a StrongARM slicer) is listed in `signoff/receive_path.toml` without layouts, so that every row of its specification is printed as open. What is still open stands in `signoff/pending`, a row each with its reason.
+The project's own layout checks (LU.b, wide-metal spacing, guard rings and shields) are in `acaprim/checks/`, and the figures of merit that the benches report (S-parameters, bandwidth, K, NF, intercept and compression points) are in `acaprim.rf`, described in `doc/rf.rst`. The shield isolation bench also solves the drawn cross-section with `acaprim.xsection` (`doc/xsection.rst`), because Magic cannot see coupling past a grounded line. The receive path (a 50 Ω shunt-feedback HBT amplifier and a StrongARM slicer) is listed in `signoff/receive_path.toml` without layouts, so that every row of its specification is printed as open. What is still open stands in `signoff/pending`, a row each with its reason.
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout 0.30, ngspice 45, Magic, Netgen and `signoff` on your PATH. The Python packages are listed in `requirements.txt` (KLayout's Python module, NumPy, pytest, and scikit-rf for the tests), and `make` installs them when one is missing.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout 0.30, ngspice 45, Magic, Netgen and `signoff` on your PATH. The Python packages are listed in `requirements.txt` (KLayout's Python module, NumPy, SciPy and scikit-fem for the cross-section field solve, pytest, and scikit-rf for the tests), and `make` installs them when one is missing.
 
 ```
 make        # build every GDS and netlist into build/, run the unit tests, the own checks and every sign-off configuration
@@ -36,5 +36,5 @@ The project needs the sign-off tool `signoff`, which runs the kit's DRC, LVS thr
 | `benches/` | the benches that `signoff` runs |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere, `tests/faults/` the planted faults |
-| `doc/` | the design review table, the changes to the plan, the primitive guide and the figures of merit |
+| `doc/` | the design review table, the changes to the plan, the primitive guide, the figures of merit and the cross-section field solve |
 | `study/` | schematic sketches run to check the plan |

@@ -35,7 +35,7 @@ The checks run under plain `python3` with the `klayout` module from PyPI. They n
 | wide_space M1.f, Mn.f | Metal1 to Metal5 | metal closer than 0.6 µm to a line wider than 10 µm over a run longer than 10 µm |
 | wide_space TM2.bR | TopMetal2 (134/0) outside IND | metal closer than 5 µm to a line wider than 5 µm over a run longer than 50 µm |
 | guard | Activ, the implant (pSD for ptap, NWell for ntap), Metal1, and the tie Activ that they make | the tie Activ has no hole that holds a listed device, the inside of that hole can be reached from outside the cell without crossing one of the other layers, or a side of the ring carries no contact under Metal1 |
-| shield | the net's metal, the ground net's metal on the same layer and two layers below | part of a side of the line has no ground facing it within 2 µm with no other metal between, or part of the line has no ground plane under it |
+| shield | the net's metal, the ground net's metal on the same layer, two layers below and on the listed cover metal | part of a side of the line has no ground facing it within 2 µm (or the line's width, where that is larger) with no other metal between, or part of the line has no ground plane under it or no ground cover over it |
 
 LU.b reports the farthest N+ point of the cell and every N+ region that has a point beyond 20 µm, at that point. The distance is found exactly to 0.1 nm by halving the N+ region into trapezoids until the bound on each meets the farthest point found. Note that the kit's own LU.b is more lenient, because it grows the ties by an octagon and passes any N+ shape that touches the grown ties. A shape that starts 19 µm from a tie and ends 23 µm from it passes the kit's deck and fails here.
 
@@ -50,7 +50,7 @@ A shielded line's ends are taken to be its edges no longer than its width. Every
 | key | entry | meaning |
 |---|---|---|
 | guarded | `{"devices": PREFIX, "ring": "ptap"}` or `"ntap"` | every instance whose cell name starts with PREFIX lies inside a closed ring of that kind |
-| shielded | `{"net": LABEL, "layer": METAL, "ground": LABEL}` | the net labelled LABEL on METAL has ground beside it and a ground plane two metal layers below it |
+| shielded | `{"net": LABEL, "layer": METAL, "ground": LABEL, "cover": METAL}` | the net labelled LABEL on METAL has ground beside it, a ground plane two metal layers below it and a ground cover on the cover metal, which must lie above METAL |
 
 An empty list (`{}`) guards and shields nothing. LU.b and the spacing rules run on every cell.
 
