@@ -21,10 +21,11 @@ class Regulator:
     # bias copies of the reference current
     nbias_amps: float = 100e-6
     tail_amps: float = 0.6e-3
-    follower_amps: float = 0.5e-3
+    # follower sink, about 0.5 mA from (VR - Vgs) / follower_ohm
+    follower_ohm: float = 2000.0
     # fast error amplifier, gain about 5 from VREG to the pass gate
     pair_width_um: float = 400.0
-    pair_ratio: float = 4.0
+    pair_ratio: float = 2.5
     pair_length_um: float = 0.45
     load_ohm: float = 1800.0
     idle_load_ohm: float = 300.0
@@ -34,7 +35,7 @@ class Regulator:
     pass_fingers: int = 80
     gate_pullup_ohm: float = 20e3
     # slow offset path and the rail's decoupling
-    integrator_farads: float = 5e-12
+    integrator_farads: float = 1e-12
     decoupling_farads: float = 50e-12
 
 
@@ -103,12 +104,15 @@ def netlist(regulator=None):
     add(parts.rppd("RSS", "VS", "VR", r.softstart_ohm, 0.5))
     add(parts.cmim("CSS", "VR", "VSS", r.softstart_farads))
 
-    # tail, follower and slow-path sinks
+    # tail and slow-path sinks
     for index in range(mirror_count(r.tail_amps, r.reference_amps)):
         add([f"XMT{index + 1} T NB VSS VSS {unit_nmos}"])
-    for index in range(mirror_count(r.follower_amps, r.reference_amps)):
-        add([f"XMF{index + 1} PG NB VSS VSS {unit_nmos}"])
-    add(["XMTS TS NB VSS VSS sg13_hv_nmos w=1u l=1u ng=1"])
+
+    # The follower's sink is driven from VR, so the pass gate stays on its pull-up until the soft start
+    # has brought VR above a threshold and the error amplifier can hold VREG at VR.
+    add([f"XMF PG VR FS VSS {FOLLOWER_NMOS}"])
+    add(parts.rppd("RFS", "FS", "VSS", r.follower_ohm, 1.0))
+    add(["XMTS TS NB VSS VSS sg13_hv_nmos w=4u l=1u ng=1"])
 
     # Fast error amplifier: unequal halves, so that the output half runs at a small current and a small
     # drop with the most transconductance per volt. The slow path steers tail current past it.
@@ -120,10 +124,10 @@ def netlist(regulator=None):
     add(parts.rppd("RB", "VCC", "EO", r.load_ohm, 2.0))
 
     # slow offset path: an integrating OTA on the steering gate
-    add(["XMS1 SM VREG TS VSS sg13_hv_nmos w=4u l=1u ng=1",
-         "XMS2 SO VR TS VSS sg13_hv_nmos w=4u l=1u ng=1",
-         "XMS3 SM SM VCC VCC sg13_hv_pmos w=4u l=1u ng=1",
-         "XMS4 SO SM VCC VCC sg13_hv_pmos w=4u l=1u ng=1"])
+    add(["XMS1 SM VREG TS VSS sg13_hv_nmos w=8u l=4u ng=1",
+         "XMS2 SO VR TS VSS sg13_hv_nmos w=8u l=4u ng=1",
+         "XMS3 SM SM VCC VCC sg13_hv_pmos w=8u l=4u ng=1",
+         "XMS4 SO SM VCC VCC sg13_hv_pmos w=8u l=4u ng=1"])
     add(parts.cmim("CI", "SO", "VSS", r.integrator_farads))
 
     # pass device, its follower, and the pull-up that holds it off until the bias is up
