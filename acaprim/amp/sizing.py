@@ -36,9 +36,10 @@ class SizingError(RuntimeError):
 @dataclasses.dataclass
 class Targets:
     s21_db: float = 14.3
-    q1_ma_per_emitter: float = 1.1
+    q1_ma_per_emitter: float = 0.55
     q2_ma_per_emitter: float = 1.1
-    q1_nx: int = 4
+    # Nx 8 halves Q1's base resistance, which held NF at 5 GHz above 5 dB at wcs_hot with Nx 4
+    q1_nx: int = 8
     q2_nx: int = 4
     vcc: float = 2.5
     # VREG = vreg_per_vbe times the Vbe of an Nx=1 npn13G2 at the reference current. The regulator's
@@ -52,7 +53,8 @@ class Targets:
     out_floor: float = 0.3
     dropout: float = 0.28
     z0: float = 50.0
-    cb2_farads: float = 7e-12
+    # Q2's collector must be a low impedance down to about 50 MHz, or K falls below 1 there
+    cb2_farads: float = 35e-12
     cg_farads: float = 2e-12
     rg_ohm: float = 10e3
     widths_um: dict = dataclasses.field(default_factory=lambda: {"RF": 4.0, "RL": 8.0, "RE1": 10.0, "RP": 4.0,

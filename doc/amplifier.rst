@@ -1,0 +1,108 @@
+Wideband amplifier
+==================
+
+The amplifier is a resistive shunt-feedback common-emitter stage (Q1) followed by an emitter follower (Q2), both npn13G2 of Nx 4, fed from a local regulated rail VREG. Its netlist is written by ``acaprim.amp.cell`` from the sizing in ``acaprim.amp.sizing``, so that a change of target changes every value that depends on it. It is not laid out yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - IN
+     - input
+     - 50 Ω RF input, DC level set inside
+   * - OUT
+     - output
+     - 50 Ω RF output, DC level set inside
+   * - VCC
+     - supply
+     - 2.5 V rail
+   * - VSS
+     - supply
+     - the core's ground and the substrate
+   * - VSSR
+     - supply
+     - the regulator's return, with its own pad and bond wire; only VREG's decoupling connects to it
+
+You write the netlist of either supply form with::
+
+   python3 -m acaprim.amp.cell regulated > wideband_amp.spice
+   python3 -m acaprim.amp.cell filtered > wideband_amp_filtered.spice
+
+Sizing
+------
+
+``python3 -m acaprim.amp.sizing`` prints the sized values and the predictions at the five corners of the specification. The small-signal part uses the hybrid-pi elements of the reference lecture, "High-frequency amplifiers: properties, transistor model and post-layout analysis" (section 1.2, eq. 17), with the card's emitter resistance, base resistance and knee current read from the kit's npn13G2 card, because eq. 17 alone reads 17 % high at 4.5 mA on Nx 4. RF and RL are solved for an S21 of 14.3 dB with an input match, RE1 and the level-shift pull-up RP follow from the DC loop, and RC2 centres Q2's Vce at 1.05 V over the corners. Every resistor is drawn as rppd segments of the sized length. The sizing refuses a result that puts any HBT's Vce above 1.4 V or more than 3 mA through one emitter at any corner, and names the device, the corner and the value.
+
+.. list-table:: Sized values at tt (``python3 -m acaprim.amp.sizing``)
+   :header-rows: 1
+
+   * - element
+     - value
+   * - RF
+     - 336 Ω, OUT to IN
+   * - RL
+     - 153 Ω, VREG to Q1's collector
+   * - RE1
+     - 6.4 Ω, six parallel segments
+   * - RP
+     - 655 Ω, VREG to IN (the level shift)
+   * - RC2
+     - 113 Ω, with 7 pF of cap_cmim to VSS
+   * - OUT sink
+     - 6.0 mA, sg13_lv NMOS, 60 units mirrored from NBIAS
+
+The level shift is the current that RP pulls from VREG into IN. It flows through RF towards OUT and drops about 0.6 Vbe, which puts Q1's collector near 1.45 Vbe. Because the regulator makes VREG proportional to a Vbe, this current tracks Vbe, so Q1's Vce stays within 1.4 V when cold and OUT stays above the sink's saturation when hot. The sizing predicts Q1's Vce of 1.16 to 1.29 V and OUT of 0.36 to 0.39 V. Its tests compare the predicted gm, S21 and Q1's Vce with an ngspice operating point and ``sp`` run at tt (0.3 % on gm, 0.4 dB on S21, 1 mV on Vce1), and Vbe with the model at -20, 27 and 85 °C.
+
+Supply forms
+------------
+
+Two supply forms are drawn with the same core and the same ports.
+
+The regulated form (``wideband_regulator``, the baseline) makes VREG from VCC with an sg13_hv PMOS pass device of W 1600 µm and L 0.4 µm and 50 pF of cap_cmim to VSSR. Its reference is a Vbe/R cell: two matched hv NMOS source followers put the Vbe of a diode-connected npn13G2 across a 15.4 kΩ rppd, so the reference current is about 50 µA. A start-up transistor pulls the PMOS mirror's gate down until the bias mirror conducts. VR is 2.5 Vbe from two stacked Vbe multipliers, which keeps each HBT's Vce near 0.95 V and makes VR nearly independent of the mirror's output conductance. A 40 kΩ and 2 pF low-pass on VR gives the soft start. The pass gate is driven by an npn13G2 emitter follower whose collector is on VCC and whose error-amplifier load returns to VCC, so the gate follows VCC's ripple. The follower's sink is an hv NMOS driven from VR, so the pass gate stays on its 20 kΩ pull-up to VCC until the soft start has brought VR up. The fast error amplifier is an hv NMOS pair with unequal halves, and a slow OTA that integrates onto 1 pF steers tail current past the output half, so that VREG equals VR at DC.
+
+The filtered form (``wideband_filtered``, the alternative) has the same reference and bias but no loop: VREG is VCC less the drop in a 53 Ω rppd, decoupled by 50 pF of cap_cmim to VSSR, and the core's own ripple cancellation between RL and RP is all the rejection it adds.
+
+The study
+---------
+
+The study runs every amplifier bench on both forms at the five corners of the specification, the way ``signoff`` runs a command bench, and the regulator's loop gain on the regulated form::
+
+   python3 study/supply_forms/run.py
+
+It writes ``study/supply_forms/results.csv`` and ``study/supply_forms/results.md``, whose table is copied below. It takes about 40 minutes on 2 cores, so it runs outside CI.
+
+.. include:: supply_forms_table.rst
+
+Benches
+-------
+
+Each bench in ``benches/amp/`` is a ``signoff`` command bench: it includes the corner's header and the netlist, runs one ngspice thread, prints its figures as ``name = value`` and exits non-zero when a simulation fails or an output cannot be read. Every operating-point bench also fails when the reference current is below half of its design value of 50 µA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - figures
+   * - sp
+     - ``sp`` from 10 MHz to 40 GHz, and a separately terminated ``.ac`` in the same deck
+     - s21_1g_db, bw3db_ghz (from the gain maximum), s21_xcheck_db, k_min, det_max, s11_max_8g_db
+   * - noise
+     - ``.noise`` with the 50 Ω source held at 290 K
+     - nf_5g_db, and the level-shift pull-up's share
+   * - supply
+     - operating point
+     - ivcc_ma
+   * - startup
+     - VCC ramps of 10 ns (5 ps steps) and 1 ms (10 ns steps)
+     - op_ratio (reference current, VREG and supply current at the end of each ramp), settle_ns
+   * - soa
+     - operating point and both ramps
+     - vce_max_v, vce_min_v, lv_max_v, ic_per_emitter_ma, rppd_ma_per_um, ref_ratio, with a listing of every sg13_lv device and HBT
+   * - amp_psrr
+     - ``.ac`` from 1 kHz to 1 GHz and a 0.97 GHz tone, with 1 nH and 0.1 Ω on VCC, VSS and VSSR, the RF ports returned to board ground, and VSS and VSSR linked by 100 Ω (and once by 10 Ω)
+     - ac_min_db, tone_db, beside i_q2_ma and s21_1g_db
+
+The RF ports of the startup bench are DC-blocked by 10 pF rather than by the board's 1 µF, because a 1 µF block charges through 50 Ω for about 50 µs and holds Q1 off meanwhile, so the supply current at the end of a ramp would measure the block and not the amplifier. The real board's blocks are a case for the datasheet.
