@@ -286,3 +286,129 @@ These faults were found after parts 1 to 3 had landed, by computing the primitiv
      - medium
      - A ring drawn as its own cell must hold its antenna diode, and ``diode=False`` is refused with an error that points to ``ring()`` for rings drawn inside another cell.
      - ``tests/test_guard_ring.py::test_cell_without_diode_refused`` for ptap and ntap.
+
+Supply-form study and the chosen form
+-------------------------------------
+
+Part 4 drew two supply forms around the sized core (see the guide's page on the wideband amplifier) and ran every amplifier bench on both at the five corners with ``python3 study/supply_forms/run.py``. The regulated form is chosen. It meets the supply current, reference, lv terminal, current-density and start-up rows at every corner and holds the quiescent HBT Vce at 1.16 to 1.29 V, where the filtered form put Q1's Vce at 1.68 to 1.72 V during the ramps, an sg13_lv terminal at 1.16 V, S11 at -7.5 dB and its own rejection at 14.7 to 15.5 dB. The regulated form still misses K at the best-case corners and Q1's Vce during power-up at the cold corners, and those rows stay on ``signoff/pending`` with their best figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - VR followed VCC by 0.25 V/V at wcs_cold (0.11 V/V at tt), so the regulator passed low-frequency ripple straight to VREG. VR was a PMOS copy of the reference into a resistor, with 0.35 V across the PMOS, and the reference's start-up resistor injected a VCC-dependent current.
+     - high
+     - VR comes from two stacked Vbe multipliers, whose low impedance makes VR nearly independent of the copy's current (0.004 to 0.006 V/V), and the start-up is a transistor that the bias mirror switches off.
+     - ``study/supply_forms/run.py``, bench amp_psrr at five corners.
+   * - D2
+     - The error amplifier's bleed and trim PMOS sat 0.07 to 0.19 V below VCC, in triode, and loaded its output, so its gain was 0.63 where 5 was meant, and the regulator's output impedance was 29 Ω from 1 to 100 MHz.
+     - high
+     - The pair has unequal halves (W 400 and 160 µm) so that the output half runs at a small current, and the slow path steers tail current past it. With a resistive load and a drop of only 0.07 to 0.19 V, an MOS pair cannot reach a gain of 5 (that would need 38 mS per mA). The fast path's gain is about 1 at bcs_hot and 3 at wcs_cold.
+     - ``study/supply_forms/loop.py``: phase margin 57 to 98° with the fast loop crossing at 92 to 260 MHz.
+   * - D3
+     - K fell to 0.976 at 80 MHz at tt, with S22 at -3.8 dB, because Q2's collector was not a low impedance below about 100 MHz (113 Ω and 7 pF).
+     - high
+     - The bypass on Q2's collector was raised to 35 pF, which gave K of 1.004 at tt. K is still 0.83 and 0.87 at about 40 MHz at bcs_cold and bcs_hot, where the regulator's output impedance is highest, so row k_min stays open.
+     - Bench sp at five corners; ``signoff/pending`` holds row k_min with its best figure.
+   * - D4
+     - NF at 5 GHz was 5.80 dB at wcs_hot with Q1 on Nx 4.
+     - high
+     - Q1 is drawn on Nx 8 at the same current, which halves its base resistance. NF is then 4.89 dB at wcs_hot.
+     - Bench noise at five corners.
+   * - D5
+     - With the sp bench's 1 µF DC blocks on the ramps, IN sat at 0.17 V 2 µs after the ramp, Q1 was off with its Vce at 1.80 V, and the supply current read 1.59 times its operating value.
+     - medium
+     - The startup bench blocks its RF ports with 10 pF. The board's blocks are a case for the datasheet (review finding V6).
+     - ``tests/test_amp_benches.py``, startup and soa at tt.
+   * - D6
+     - A DC sweep of VREG on the core alone puts Q1's Vce at 1.437 V at VREG of 1.52 V (wcs_cold) and 1.406 V (bcs_cold). Every power-up passes through it, so the soa bench reads 1.44 V at wcs_cold and 1.42 V at bcs_cold over the ramps. A larger level shift lowers the peak only to 1.42 V before OUT falls below 0.3 V at bcs_cold.
+     - high
+     - Open. The level shift has to rise faster than VREG at low VREG (for example a Vbe-referred current into IN rather than a pull-up from VREG), or Q1's nominal Vce has to be lower.
+     - Row hbt_vce, which ``signoff/pending`` holds with the best figure of 1.44 V.
+
+The chosen form was then reviewed once by a reviewer who got only the specification, the page on changes to the plan, and a description of the form with its netlist. The reviewer worked the cases through with small ngspice runs, with the bond wires, the 100 Ω VSS-VSSR link and board-returned RF ports in every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - On the 10 ns ramp the soft start was bypassed. Once the bias was up, the pass gate sat about 0.88 V below VCC even with the error amplifier fully off, and at bcs_cold VREG reached 1.90 V at 70 ns while VR was 0.86 V. Q1's Vce peaked at 1.549 V.
+     - high
+     - The follower's sink is an hv NMOS driven from VR, so the gate stays on its pull-up until the soft start has brought VR up. The peak fell to 1.42 V (bcs_cold) and 1.44 V (wcs_cold), which is the core's own curve (D6).
+     - Bench soa over both ramps at five corners.
+   * - V2
+     - On slow ramps Q1's Vce peaks near 1.66 Vbe while VREG passes 1.41 to 1.70 V: 1.417 V on the 1 ms ramp at wcs_cold.
+     - high
+     - Open, as D6.
+     - Row hbt_vce; the core's DC sweep of VREG.
+   * - V3
+     - Settling after the 10 ns ramp took 1846 ns at bcs_cold and 2463 ns at bcs_hot, because the slow path's 5 pF charged at 5 µA.
+     - medium
+     - The slow path integrates onto 1 pF with a 20 µA tail. The startup bench reads 404 to 722 ns.
+     - Bench startup at five corners.
+   * - V4
+     - The slow path was out of range at both wcs corners, where its steering transistor was cut off, and 1 to 4 mA of extra load on VREG moved VREG - VR by up to -20.8 mV at wcs_cold.
+     - medium
+     - The output half was widened (ratio 2.5), so the steering conducts 50 to 470 µA at every corner. The OTA's finite gain still leaves VREG 15 mV above VR at wcs_cold.
+     - The operating point of every bench; a load sweep of VREG is not yet a test.
+   * - V5
+     - With the package, rejection was 22.4 dB at wcs_cold and fell to 19.1 dB with the 0.3 pF from VCC to VSS that the plan allows, and to 14.4 dB with a 10 Ω link. The 50 pF on VREG resonates with the VSSR wire at 712 MHz.
+     - high
+     - Open for part 7. Two VSSR wires (0.5 nH, 0.05 Ω) gave 22.3 dB with 0.3 pF in the reviewer's run. The capacitance budget is set from the extracted wells in part 5.
+     - Bench amp_psrr (21.4 to 25.7 dB with the 100 Ω link, 13.5 to 19.8 dB with 10 Ω); rows psrr_ac and psrr_switching of the receive path.
+   * - V6
+     - With 1 µF board blocks on the RF ports, IN is held near 0.17 V after power-up, Q1 stays off with its Vce at 1.57 to 1.60 V, and the supply current is 1.5 times its operating value.
+     - medium
+     - As D5 for the bench. Q1's Vce with Q1 off approaches VREG, so the datasheet must give the board's block and its time constant.
+     - Open for the datasheet.
+   * - V7
+     - The OUT sink keeps 95 % of its current only down to 0.27 to 0.30 V, with OUT at 0.36 to 0.39 V, so about -11 dBm of output would push it out of saturation, short of the -3 dBm stretch row.
+     - low
+     - Open for part 5, where the compression bench runs.
+     - Stretch row op1db.
+   * - V8
+     - The reference spreads from -17.0 % (wcs_hot) to +18.8 % (bcs_cold), inside ±20 % by about 1 %, without mismatch.
+     - low
+     - None yet.
+     - Row reference_alive with mismatch samples in part 5.
+
+The reviewer found no fault in the dropout at 2.375 V (regulation held down to a board VCC of 2.30 V), the sg13_lv terminal voltages (at most 0.685 V over every ramp), the supply current (9.3 to 14.4 mA), start-up at every corner on 10 ns, 10 µs and 1 ms ramps, or the fast loop's stability (66.9° at 238 MHz at wcs_cold). It did not get to mismatch, extracted well and ESD capacitance, the clocked rejection case, brown-out, or noise from the regulator at OUT.
+
+Earlier findings that part 4 covers
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - test or run
+   * - R1, F1
+     - Bench soa at five corners (Q1's Vce, and the smallest HBT Vce as vce_min_v); ``tests/test_amp_sizing.py`` raises on Vce1 just past 1.4 V.
+   * - R2, R7
+     - ``study/supply_forms/faults.py`` on the chosen form at tt: RF halved gives 9.95 dB and K of 1.15, RF open leaves S21 below -49 dB, against 13.90 dB for the design.
+   * - R3, R10
+     - ``tests/test_amp_sizing.py``: gm, S21 and Vce1 against ngspice at tt, and Vbe at -20, 27 and 85 °C against the model.
+   * - R5
+     - Bench supply and soa (ic_per_emitter_ma) at five corners; the sizing raises on 3 mA per emitter.
+   * - R8, H5
+     - Bench startup at five corners; ``tests/test_amp_benches.py`` shows that a dead reference fails.
+   * - F3
+     - Bench sp measures the bandwidth from the gain maximum and K from 10 MHz.
+   * - F4
+     - Bench noise prints the level-shift pull-up's share of NF (0.13 dB at tt on the first-cut netlist).
+   * - H1, H3, S2
+     - Bench amp_psrr at five corners with the bond wires, board-returned ports and the VSSR link, beside i_q2_ma and s21_1g_db.
+   * - H4, S1
+     - Bench soa over the operating point and both ramps, with the listing of every sg13_lv device.

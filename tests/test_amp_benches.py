@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from acaprim import bench
-from acaprim.amp import benchkit
+from acaprim.amp import sizing, benchkit
 from conftest import ROOT, kit_environment
 
 CASES = ROOT / "tests" / "cases"
@@ -404,7 +404,8 @@ def test_devices_of_the_fixture(netlist):
     print(f"devices under wideband_amp: {kinds}")
     paths = {device.path: device for device in found}
     assert paths["xdut.xcore.xq1"].nets[:3] == ["xdut.xcore.c1", "in", "xdut.xcore.e1"]
-    assert paths["xdut.xcore.xq1"].emitters == 4
+    expected = 4 if "tests/cases" in str(netlist) else sizing.Targets().q1_nx
+    assert paths["xdut.xcore.xq1"].emitters == expected
     assert benchkit.reference_device(found).current == "@n.xdut.xreg.xmr1.nsg13_hv_pmos[ids]"
     assert all(device.width_um > 0 for device in found if device.kind == "rppd")
 

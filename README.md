@@ -11,7 +11,7 @@ acaprim is a Python library that draws layout primitives for the IHP SG13G2 proc
 | guard ring | `acaprim/layout/guard_ring.py` | signed off |
 | shielded line | `acaprim/layout/shielded_line.py` | signed off |
 
-The project's own layout checks (LU.b, wide-metal spacing, guard rings and shields) are in `acaprim/checks/`, and the figures of merit that the benches report (S-parameters, bandwidth, K, NF, intercept and compression points) are in `acaprim.rf`, described in `doc/rf.rst`. The shield isolation bench also solves the drawn cross-section with `acaprim.xsection` (`doc/xsection.rst`), because Magic cannot see coupling past a grounded line. The receive path (a 50 Ω shunt-feedback HBT amplifier and a StrongARM slicer) is listed in `signoff/receive_path.toml` without layouts, so that every row of its specification is printed as open. What is still open stands in `signoff/pending`, a row each with its reason.
+The project's own layout checks (LU.b, wide-metal spacing, guard rings and shields) are in `acaprim/checks/`, and the figures of merit that the benches report (S-parameters, bandwidth, K, NF, intercept and compression points) are in `acaprim.rf`, described in `doc/rf.rst`. The shield isolation bench also solves the drawn cross-section with `acaprim.xsection` (`doc/xsection.rst`), because Magic cannot see coupling past a grounded line. The receive path (a 50 Ω shunt-feedback HBT amplifier and a StrongARM slicer) is listed in `signoff/receive_path.toml` without layouts, so that every row of its specification is printed as open. The amplifier's sizing, its netlist in two supply forms and its benches are in `acaprim/amp/` and `benches/amp/`, and the supply-form study in `study/supply_forms/`, described in `doc/amplifier.rst`. What is still open stands in `signoff/pending`, a row each with its reason.
 
 ## Set-up
 
@@ -36,5 +36,5 @@ The project needs the sign-off tool `signoff`, which runs the kit's DRC, LVS thr
 | `benches/` | the benches that `signoff` runs |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere, `tests/faults/` the planted faults |
-| `doc/` | the design review table, the changes to the plan, the primitive guide, the figures of merit and the cross-section field solve |
+| `doc/` | the design review table, the changes to the plan, the primitive guide, the amplifier, the figures of merit and the cross-section field solve |
 | `study/` | schematic sketches run to check the plan |
