@@ -1,4 +1,4 @@
-The regulated form's sp, noise and supply figures below were made with the committed netlist (Q1 on Nx 8, 35 pF on Q2's collector) by ``benches/amp/sp.py``, ``noise.py`` and ``supply.py`` under a signoff-style environment at each corner. Its soa, startup, amp_psrr and loop figures, and every figure of the filtered form, come from one run of ``python3 study/supply_forms/run.py``, which began before Q1 was moved from Nx 4 to Nx 8 and the bypass from 7 to 35 pF, so they belong to that earlier core. The filtered form's best-case corners had not finished in that run and are left empty. A figure that misses its row is marked with an asterisk.
+The regulated form's sp, noise and supply figures below were made with the committed netlist (Q1 on Nx 8, 35 pF on Q2's collector) by ``benches/amp/sp.py``, ``noise.py`` and ``supply.py`` under a signoff-style environment at each corner. Its soa, startup, amp_psrr and loop figures, and every figure of the filtered form, come from one run of ``python3 study/supply_forms/run.py``, which began before Q1 was moved from Nx 4 to Nx 8 and the bypass from 7 to 35 pF, so they belong to that earlier core. The filtered form's soa and startup benches at bcs_hot had not finished in that run and are marked as not run. A figure that misses its row is marked with an asterisk.
 
 .. list-table:: Supply forms at five corners (schematic)
    :header-rows: 1
@@ -122,12 +122,40 @@ The regulated form's sp, noise and supply figures below were made with the commi
      - 5.68*
      - 9.13
      - -7.9*
-     -
-     -
-     -
-     -
-     -
+     - 1.59*
+     - 1.08
+     - 0.827
+     - 1.000
+     - 248
      - 15.0*, 3.36
+     - no loop
+   * - filtered, bcs_cold
+     - 14.58
+     - 46.6
+     - 0.564*
+     - 3.64
+     - 13.02
+     - -12.3
+     - 1.79*
+     - 1.16
+     - 1.185
+     - 1.000
+     - 186
+     - 16.6*, 5.04
+     - no loop
+   * - filtered, bcs_hot
+     - 14.12
+     - 37.6
+     - 0.688*
+     - 4.62
+     - 13.02
+     - -12.7
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 16.9*, 3.81
      - no loop
 
 The rejection column is the amplifier-level ``ac_min_db`` of ``benches/amp/amp_psrr.py`` from 1 kHz to 1 GHz with the package and a 100 Ω VSS-VSSR link. The specification's 20 dB row belongs to the receive path and is measured there, so the column is marked against 20 dB only as a guide. The phase margin is ``pm_deg`` of ``study/supply_forms/loop.py``, from a loop break at the error amplifier's VREG input. ``python3 study/supply_forms/faults.py`` ran the feedback faults on the committed netlist at tt: the design gives S21 of 13.90 dB and K of 1.03, RF at half its value gives 9.95 dB and K of 1.15, and with RF open at OUT the gain stays below -49 dB up to 40 GHz, so the sp bench finds no band edge and fails. Both fail the 12 dB row without any change to the design.
