@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from acaprim import bench
+from acaprim import corners as limit_corners
 from acaprim.amp import sizing, benchkit
 from conftest import ROOT, kit_environment
 
@@ -18,19 +19,8 @@ CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches" / "amp"
 FALLBACK = CASES / "amp_bench_netlist.spice"
 DIVIDER = CASES / "amp_bench_divider.spice"
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-HEADER = f"""* tt
-.lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerMOShv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.lib {MODELS}/cornerHBT.lib hbt_typ
-.lib {MODELS}/cornerDIO.lib dio_tt
-.include {MODELS}/sg13g2_bondpad.lib
-.option seed=1
-.temp 27
-.param vdd=2.5
-"""
+# the tt header as signoff writes it, from the kit under PDK_ROOT
+HEADER = limit_corners.header(limit_corners.read(ROOT / "signoff" / "receive_path.limits.toml")[0])
 
 
 def load(name):

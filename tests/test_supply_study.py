@@ -61,14 +61,14 @@ def test_rows_follow_the_limits_file():
 
 def test_header_of_a_worst_case_corner():
     corners = {corner.name: corner for corner in study.corners_of(study.load_limits())}
-    text = study.header_text(corners["wcs_cold"], "/opt/pdk")
+    text = study.header_text(corners["wcs_cold"], "/kit")
     print(text)
     assert text.startswith("* wcs_cold\n")
     for section in ("cornerMOSlv.lib mos_ss", "cornerMOShv.lib mos_ss", "cornerRES.lib res_wcs", "cornerCAP.lib cap_wcs",
                     "cornerHBT.lib hbt_wcs", "cornerDIO.lib dio_ss"):
         assert section in text
     assert text.endswith(".option seed=1\n.temp -20\n.param vdd=2.375\n.param vdd12=1.14\n")
-    assert "res_typ" in study.header_text(corners["tt"], "/opt/pdk")
+    assert "res_typ" in study.header_text(corners["tt"], "/kit")
 
 
 # margins
@@ -361,3 +361,14 @@ def test_sources_changed_during_the_run():
     assert study.changed_sources(after, before) == ["acaprim/amp/benchkit.py", "benches/amp/new.py"]
     lines = study.versions_lines({"regulated": ("f" * 64, "written from committed sources")}, ["benches/amp/sp.py"])
     assert lines[-1].startswith("These sources changed while the study ran")
+
+
+def test_stored_run_that_is_absent_is_a_failure(tmp_path):
+    corner = study.corners_of(study.load_limits())[0]
+    job = study.Job("regulated", corner, "sp", ROOT / "benches" / "amp" / "sp.py", tmp_path / "sp")
+    found = study.stored(job)
+    assert found.failed and found.figures == {} and "no stored run" in found.error
+    (tmp_path / "sp").mkdir()
+    kept = result("regulated", "tt", "sp", {"s21_1g_db": [14.0]})
+    (tmp_path / "sp" / "result.json").write_text(study.json.dumps(study.dataclasses.asdict(kept)))
+    assert study.stored(job) == kept

@@ -276,6 +276,25 @@ def check_reference(amps, typical, where="the operating point"):
     return ratio
 
 
+
+@dataclasses.dataclass
+class Dut:
+    setup: Setup
+    text: str
+    devices: list
+    typical: float
+    reference: str
+
+
+def dut():
+    """What every bench starts from: the run's set-up, the netlist's devices, and the reference current's
+    vector and typical value."""
+    found_setup = setup()
+    text = found_setup.netlist.read_text()
+    found = devices(text)
+    return Dut(found_setup, text, found, reference_amps(text), reference_device(found).current)
+
+
 # operating point
 
 def op_control(vectors, prefix="op"):

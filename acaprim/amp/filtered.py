@@ -8,7 +8,7 @@ PORTS = regulator.PORTS
 
 
 @dataclasses.dataclass
-class Filtered(regulator.Regulator):
+class Filtered(regulator.Reference):
     # series rppd from VCC and the rail's cap_cmim; the core's own ripple cancellation does the rest
     series_ohm: float = 53.0
     series_width_um: float = 10.0

@@ -8,22 +8,28 @@ PORTS = ["VCC", "VREG", "VSS", "VSSR", "NBIAS"]
 
 
 @dataclasses.dataclass
-class Regulator:
-    # Vbe/R reference and its start-up
+class Reference:
+    # Vbe/R reference, its start-up, and the core's sink reference on NBIAS
     reference_amps: float = 50e-6
     reference_ohm: float = 15400.0
     startup_ohm: float = 500e3
+    nbias_amps: float = 100e-6
+    # the rail's decoupling to VSSR
+    decoupling_farads: float = 50e-12
+
+
+@dataclasses.dataclass
+class Regulator(Reference):
     # VR = vreg_per_vbe * Vbe from two stacked Vbe multipliers, ramped by the soft-start filter
     vreg_per_vbe: float = 2.5
     multiplier_ohm: float = 40e3
     softstart_ohm: float = 40e3
     softstart_farads: float = 2e-12
-    # bias copies of the reference current
-    nbias_amps: float = 100e-6
+    # error amplifier's tail, a copy of the reference current
     tail_amps: float = 0.6e-3
     # follower sink, about 0.5 mA from (VR - Vgs) / follower_ohm
     follower_ohm: float = 2000.0
-    # fast error amplifier, gain about 5 from VREG to the pass gate
+    # fast error amplifier: unequal halves, a resistive load to VCC
     pair_width_um: float = 400.0
     pair_ratio: float = 2.5
     pair_length_um: float = 0.45
@@ -34,12 +40,11 @@ class Regulator:
     pass_length_um: float = 0.4
     pass_fingers: int = 80
     gate_pullup_ohm: float = 20e3
-    # slow offset path and the rail's decoupling
+    # slow offset path
     integrator_farads: float = 1e-12
-    decoupling_farads: float = 50e-12
 
 
-REFERENCE_AMPS = Regulator().reference_amps
+REFERENCE_AMPS = Reference().reference_amps
 
 
 def mirror_count(amps, unit_amps):

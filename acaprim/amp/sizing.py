@@ -10,6 +10,7 @@ import tomllib
 import numpy as np
 from scipy import optimize
 
+from acaprim import corners as limit_corners
 from acaprim import tech
 from acaprim.amp import card, parts
 from acaprim.rf import hybrid
@@ -82,15 +83,6 @@ class Resistor:
 
 
 @dataclasses.dataclass
-class Corner:
-    name: str
-    celsius: float
-    vcc: float
-    hbt: str
-    res: str
-
-
-@dataclasses.dataclass
 class Prediction:
     corner: str
     celsius: float
@@ -157,14 +149,11 @@ def read_limits(path=LIMITS_FILE):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
-    corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], float(entry["temp"]), float(entry["vdd"]), entry.get("hbt", "typ"),
-                                  entry.get("res", "typ")))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: corner {entry.get('name')} lacks {error}") from None
-    if not corners or corners[0].name != "tt":
+    try:
+        found = limit_corners.of_table(data, path)
+    except limit_corners.CornerError as error:
+        raise SizingError(str(error)) from None
+    if found[0].name != "tt":
         raise SizingError(f"{path}: the first corner must be tt")
     limits = {}
     for name in ("hbt_vce", "hbt_current"):
@@ -172,7 +161,7 @@ def read_limits(path=LIMITS_FILE):
         if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
             raise SizingError(f"{path}: expected one {name} row with a max")
         limits[name] = float(rows[0]["max"])
-    return corners, limits
+    return found, limits
 
 
 # resistors as rppd segments
@@ -288,7 +277,7 @@ def small_signal(values, q1, q2, z0):
 def operate(targets, sized, corner, found=None):
     """Operating point and small-signal figures of the sized core at one corner."""
     found = found or devices(targets, corner)
-    celsius = corner.celsius
+    celsius = corner.temp
     reference_amps, vbe_reference = reference_point(found, sized["reference"], celsius, targets.reference_amps)
     vreg = targets.vreg_per_vbe * vbe_reference
     nbias = sized["nbias_amps"] * reference_amps / sized["reference_amps"]
@@ -332,7 +321,7 @@ def operate(targets, sized, corner, found=None):
                                    if sized["resistors"][name].connection == "parallel" else 1))
                   for name, amps in currents.items())
     supply = currents["RL"] + currents["RP"] + currents["RC2"]
-    return Prediction(corner.name, celsius, corner.vcc, vreg, reference_amps, nbias, point["sink"], point["shift"], ic1,
+    return Prediction(corner.name, celsius, corner.vdd, vreg, reference_amps, nbias, point["sink"], point["shift"], ic1,
                       q2.collector_amps, vce1, vce2, point["v_in"], point["c1"], point["out"], figures["gm1"], figures["gm1_eff"],
                       figures["open_loop"], figures["s21_db"], figures["s11_db"], supply, q1.kelvin, q2.kelvin, density)
 
@@ -345,7 +334,7 @@ def design(targets=None):
     corners, limits = read_limits(targets.limits_file)
     typical = corners[0]
     found = devices(targets, typical)
-    celsius = typical.celsius
+    celsius = typical.temp
     ic1 = 1e-3 * targets.q1_ma_per_emitter * targets.q1_nx
     ic2 = 1e-3 * targets.q2_ma_per_emitter * targets.q2_nx
     if not ic1 > 0 or not ic2 > 0:
@@ -440,8 +429,8 @@ def design(targets=None):
     first = [operate(targets, sized, corner, parts_) for corner, parts_ in every]
     spans = []
     for prediction, (corner, parts_) in zip(first, every):
-        scale = resistors["RC2"].ohm(parts_.rppd, corner.celsius) / resistors["RC2"].asked_ohm
-        spans.append((prediction.vce2 + resistors["RC2"].ohm(parts_.rppd, corner.celsius) * prediction.ic2,
+        scale = resistors["RC2"].ohm(parts_.rppd, corner.temp) / resistors["RC2"].asked_ohm
+        spans.append((prediction.vce2 + resistors["RC2"].ohm(parts_.rppd, corner.temp) * prediction.ic2,
                       scale * prediction.ic2))
 
     def centre_error(ohm):

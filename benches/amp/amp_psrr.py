@@ -76,11 +76,9 @@ def deck_lines(link_ohm=LINK_OHM):
 
 
 def main():
-    setup = benchkit.setup()
-    text = setup.netlist.read_text()
-    found = benchkit.devices(text)
-    typical = benchkit.reference_amps(text)
-    reference = benchkit.reference_device(found).current
+    dut = benchkit.dut()
+    setup, found, typical = dut.setup, dut.devices, dut.typical
+    reference = dut.reference
     q2 = [device for device in found if device.path == Q2 and device.kind == "hbt"]
     if not q2:
         raise BenchError(f"the core holds no npn13G2 {short(Q2)}")

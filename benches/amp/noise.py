@@ -46,11 +46,9 @@ def pullup_share_db(input_density, output_density, pullup_densities, source_ohms
 
 
 def main():
-    setup = benchkit.setup()
-    text = setup.netlist.read_text()
-    found = benchkit.devices(text)
-    typical = benchkit.reference_amps(text)
-    reference = benchkit.reference_device(found).current
+    dut = benchkit.dut()
+    setup, found, typical = dut.setup, dut.devices, dut.typical
+    reference = dut.reference
     pullups = [device for device in found if device.kind == "rppd" and device.path.startswith(PULLUP)]
     if not pullups:
         raise BenchError(f"the core holds no rppd {PULLUP.split('.')[-1].upper()}*, the level-shift pull-up")

@@ -113,11 +113,9 @@ def node_values(values):
 
 
 def main():
-    setup = benchkit.setup()
-    text = setup.netlist.read_text()
-    found = benchkit.devices(text)
-    typical = benchkit.reference_amps(text)
-    reference = benchkit.reference_device(found).current.lower()
+    dut = benchkit.dut()
+    setup, found, typical = dut.setup, dut.devices, dut.typical
+    reference = dut.reference.lower()
     hbts = [device for device in found if device.kind == "hbt"]
     lvs = [device for device in found if device.kind == "lv"]
     resistors = [device for device in found if device.kind == "rppd"]

@@ -45,11 +45,9 @@ def deck_lines():
 
 
 def main():
-    setup = benchkit.setup()
-    text = setup.netlist.read_text()
-    found = benchkit.devices(text)
-    typical = benchkit.reference_amps(text)
-    reference = benchkit.reference_device(found).current
+    dut = benchkit.dut()
+    setup, typical = dut.setup, dut.typical
+    reference = dut.reference
 
     # run the operating point, sp and the terminated ac in one deck
     control = [*benchkit.op_control([reference]), f"sp {SWEEP}", "let Rbase = 50", f"wrs2p {TOUCHSTONE}",

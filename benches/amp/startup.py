@@ -79,12 +79,10 @@ def op_ratio(end, op, what="value"):
 
 
 def main():
-    setup = benchkit.setup()
-    text = setup.netlist.read_text()
-    found = benchkit.devices(text)
-    typical = benchkit.reference_amps(text)
+    dut = benchkit.dut()
+    setup, found, typical = dut.setup, dut.devices, dut.typical
     vectors = benchkit.ramp_vectors(found)
-    reference = benchkit.reference_device(found).current.lower()
+    reference = dut.reference.lower()
 
     # check the operating point before the ramps
     ops = benchkit.operating_point(setup, "startup_op", vectors)

@@ -11,11 +11,9 @@ from acaprim.amp import benchkit  # noqa: E402
 
 
 def main():
-    setup = benchkit.setup()
-    text = setup.netlist.read_text()
-    found = benchkit.devices(text)
-    typical = benchkit.reference_amps(text)
-    reference = benchkit.reference_device(found).current
+    dut = benchkit.dut()
+    setup, typical = dut.setup, dut.typical
+    reference = dut.reference
 
     # check the reference before the current is reported
     values = benchkit.operating_point(setup, "supply", [reference, "i(vvcc)", "v(xdut.vreg)"])

@@ -2,7 +2,6 @@
 """Feedback-resistor faults of the wideband amplifier"""
 
 import argparse
-import os
 import pathlib
 import subprocess
 import sys
@@ -118,7 +117,7 @@ def main(argv=None):
 
     # write the header and the three netlists
     header = folder / "header.spice"
-    header.write_text(study.header_text(corner, os.environ.get("PDK_ROOT", "")))
+    header.write_text(study.header_text(corner))
     text = options.netlist.read_text() if options.netlist else cell.netlist(cell.CHOSEN)
     netlists = {"design": text, "halved_rf": halved(text), "open_rf": opened(text)}
 

@@ -20,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from acaprim import bench  # noqa: E402
+from acaprim import corners as limit_corners  # noqa: E402
 from acaprim.amp import cell  # noqa: E402
 
 HERE = ROOT / "study" / "supply_forms"
@@ -45,7 +46,6 @@ EXTRA = [
     ("i_q2_ma", "amp_psrr.i_q2_ma", None),
     ("s21_pkg_db", "amp_psrr.s21_1g_db", None),
 ]
-KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 
 class StudyError(RuntimeError):
@@ -89,33 +89,16 @@ class Row:
         return ""
 
 
-@dataclasses.dataclass
-class Corner:
-    name: str
-    process: str
-    res: str
-    cap: str
-    hbt: str
-    vdd: float
-    temp: float
-    vdd12: float
-
-
 def load_limits(path=LIMITS):
     with open(path, "rb") as stream:
         return tomllib.load(stream)
 
 
 def corners_of(limits):
-    found = []
-    for entry in limits.get("corner", []):
-        process = entry["process"]
-        found.append(Corner(entry["name"], process, entry.get("res", "typ"), entry.get("cap", "typ"),
-                            entry.get("hbt", "typ"), float(entry["vdd"]), float(entry["temp"]),
-                            float(entry["params"]["vdd12"])))
-    if not found:
-        raise StudyError("the limits file names no corner")
-    return found
+    try:
+        return limit_corners.of_table(limits, LIMITS)
+    except limit_corners.CornerError as error:
+        raise StudyError(str(error)) from None
 
 
 def rows_of(limits):
@@ -133,16 +116,12 @@ def rows_of(limits):
     return rows
 
 
-def header_text(corner, pdk_root):
+def header_text(corner, pdk_root=None):
     """The corner's header, as signoff writes it."""
-    models = pathlib.Path(pdk_root, KIT_MODELS)
-    diode = corner.process if corner.process in ("ss", "ff") else "tt"
-    sections = [("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
-                ("CAP", f"cap_{corner.cap}"), ("HBT", f"hbt_{corner.hbt}"), ("DIO", f"dio_{diode}")]
-    lines = [f"* {corner.name}", *(f".lib {models}/corner{file}.lib {section}" for file, section in sections),
-             f".include {models}/sg13g2_bondpad.lib", f".option seed={SEED}", f".temp {corner.temp:g}",
-             f".param vdd={corner.vdd:g}", f".param vdd12={corner.vdd12:g}"]
-    return "\n".join(lines) + "\n"
+    try:
+        return limit_corners.header(corner, pdk_root, SEED)
+    except limit_corners.CornerError as error:
+        raise StudyError(str(error)) from None
 
 
 # results of one run
@@ -157,6 +136,7 @@ class Result:
     status: int
     figures: dict = dataclasses.field(default_factory=dict)
     error: str = ""
+    notes: list = dataclasses.field(default_factory=list)
 
     @property
     def failed(self):
@@ -199,7 +179,7 @@ def judge(form, corner, name, command, seconds, status, stdout, stderr):
 @dataclasses.dataclass
 class Job:
     form: str
-    corner: Corner
+    corner: limit_corners.Corner
     bench: str
     script: pathlib.Path
     folder: pathlib.Path
@@ -218,7 +198,7 @@ def prepare(form, corner, build):
     folder = build / form / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(header_text(corner, os.environ.get("PDK_ROOT", "")))
+    header.write_text(header_text(corner))
     netlist = cell.write(folder / "wideband_amp.spice", form)
     return header, netlist
 
@@ -228,7 +208,7 @@ def environment(job, header, netlist, build):
     return os.environ | {
         "SIGNOFF_DIR": str(job.folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
         "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
-        "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_SEED": str(SEED), "SIGNOFF_VDD12": f"{corner.vdd12:g}",
+        "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_SEED": str(SEED), "SIGNOFF_VDD12": f"{corner.params['vdd12']:g}",
         "AMP_RAMP_CACHE": str(build / "ramp_cache"), "OMP_NUM_THREADS": "1"}
 
 
@@ -241,8 +221,8 @@ def execute(job, header, netlist, build):
                               env=environment(job, header, netlist, build), timeout=TIME_LIMIT)
         status, stdout, stderr = done.returncode, done.stdout, done.stderr
     except subprocess.TimeoutExpired as expired:
-        status, stdout = -1, (expired.stdout or b"").decode(errors="replace") if isinstance(expired.stdout, bytes) \
-            else (expired.stdout or "")
+        output = expired.stdout or ""
+        status, stdout = -1, output.decode(errors="replace") if isinstance(output, bytes) else output
         stderr = f"timed out after {TIME_LIMIT} s"
     seconds = time.monotonic() - start
     (job.folder / "stdout.txt").write_text(stdout)
@@ -318,7 +298,19 @@ def run_faults(build, netlist=None):
     seconds = time.monotonic() - start
     (folder / "stdout.txt").write_text(done.stdout)
     (folder / "stderr.txt").write_text(done.stderr)
-    return judge(cell.CHOSEN, "tt", "faults", command, seconds, done.returncode, done.stdout, done.stderr)
+    result = judge(cell.CHOSEN, "tt", "faults", command, seconds, done.returncode, done.stdout, done.stderr)
+    result.notes = [line.replace(f"{ROOT}/", "") for line in done.stdout.splitlines()
+                    if line.startswith("faults: ") and " failed" in line]
+    (folder / "result.json").write_text(json.dumps(dataclasses.asdict(result), indent=1))
+    return result
+
+
+def stored(job):
+    """The Result that an earlier run left in a job's folder."""
+    path = job.folder / "result.json"
+    if not path.is_file():
+        return Result(job.form, job.key[1], job.bench, job.command, 0.0, -1, {}, f"no stored run in {job.folder}")
+    return Result(**json.loads(path.read_text()))
 
 
 # tables
@@ -475,10 +467,13 @@ def faults_lines(results):
     lines += ["| case | s21_1g_db | k_min |", "|---|---|---|"]
     for case in ("design", "halved_rf", "open_rf"):
         cells = [case]
+        failed = any(note.startswith(f"faults: {case}: ") for note in result.notes)
         for quantity in ("s21_1g_db", "k_min"):
             values = result.figures.get(f"{case}.{quantity}")
-            cells.append(f"{values[0]:.4g}" if values else "not measured")
+            cells.append(f"{values[0]:.4g}" if values else "sp failed" if failed else "not measured")
         lines.append("| " + " | ".join(cells) + " |")
+    if result.notes:
+        lines += ["", *(f"- {note.removeprefix('faults: ')}" for note in result.notes)]
     return lines
 
 
@@ -489,6 +484,13 @@ def versions_lines(versions, changed=()):
         lines += ["", "These sources changed while the study ran, so its runs do not all share one version: "
                   + ", ".join(changed) + "."]
     return lines
+
+
+def timing_line(results, seconds):
+    if seconds is not None:
+        return f"The study took {seconds / 60:.1f} minutes of wall time, {WORKERS} runs at once."
+    total = sum(result.seconds for result in results)
+    return f"These tables were rewritten from the stored runs, whose benches took {total / 60:.1f} minutes in all."
 
 
 def markdown(results, forms, corners, rows, seconds, versions=None, changed=()):
@@ -504,7 +506,7 @@ def markdown(results, forms, corners, rows, seconds, versions=None, changed=()):
              "The smallest margin of each form is taken over every limited row except the stretch row, at every "
              "corner, as a fraction of the limit.", "",
              *ranking_lines(standings), *faults_lines(results), *versions_lines(versions or {}, changed), "",
-             f"The study took {seconds / 60:.1f} minutes of wall time.", ""]
+             timing_line(results, seconds), ""]
     return "\n".join(lines)
 
 
@@ -555,6 +557,8 @@ def main(argv=None):
     parser.add_argument("--benches", nargs="+", choices=[*BENCHES, "loop", "faults"], default=[*BENCHES, "loop", "faults"])
     parser.add_argument("--build", type=pathlib.Path, default=BUILD)
     parser.add_argument("--out", type=pathlib.Path, default=HERE)
+    parser.add_argument("--rewrite", action="store_true",
+                        help="write the results from the runs stored in the build folder; only the fault cases run")
     options = parser.parse_args(argv)
     chosen = [corner for corner in corners if corner.name in options.corners]
     forms = [form for form in FORMS if form in options.forms]
@@ -570,9 +574,16 @@ def main(argv=None):
     if not any(job.form == cell.CHOSEN and job.corner.name == "tt" for job in jobs):
         design = None
     extra = [lambda: run_faults(options.build, design)] if "faults" in benches else []
-    print(f"study: {len(jobs) + len(extra)} runs, {WORKERS} at once, into {options.build}", flush=True)
-    results = run_all(jobs, options.build, extra)
-    seconds = time.monotonic() - start
+    if options.rewrite:
+        print(f"study: {len(jobs)} stored runs read from {options.build}", flush=True)
+        results = [stored(job) for job in jobs] + [run_extra() for run_extra in extra]
+        record = options.build / "study.json"
+        kept = json.loads(record.read_text()) if record.is_file() else {}
+        seconds, state = kept.get("seconds"), kept.get("state", "the state of acaprim/amp at the runs was not recorded")
+    else:
+        print(f"study: {len(jobs) + len(extra)} runs, {WORKERS} at once, into {options.build}", flush=True)
+        results = run_all(jobs, options.build, extra)
+        seconds = time.monotonic() - start
 
     # write the results
     rows = rows_of(limits)
@@ -580,15 +591,19 @@ def main(argv=None):
     write_csv(options.out / "results.csv", results)
     versions = {form: (hashlib.sha256((options.build / form / chosen[0].name / "wideband_amp.spice").read_bytes())
                        .hexdigest(), state) for form in forms}
-    changed = changed_sources(digests, source_digests())
+    if options.rewrite:
+        changed = kept.get("changed", [])
+    else:
+        changed = changed_sources(digests, source_digests())
+        record = {"seconds": seconds, "state": state, "changed": changed}
+        (options.build / "study.json").write_text(json.dumps(record, indent=1))
     if changed:
         print(f"study: these sources changed during the run, so its results mix versions: {', '.join(changed)}",
               flush=True)
     (options.out / "results.md").write_text(markdown(results, forms, [corner.name for corner in chosen], rows, seconds,
                                                      versions, changed))
     failed = [result for result in results if result.failed]
-    print(f"study: {len(results)} runs in {seconds / 60:.1f} min, {len(failed)} failed; "
-          f"results in {options.out / 'results.md'}", flush=True)
+    print(f"study: {len(results)} runs, {len(failed)} failed; results in {options.out / 'results.md'}", flush=True)
     return 1 if failed else 0
 
 
