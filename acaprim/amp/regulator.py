@@ -31,14 +31,14 @@ class Regulator(Reference):
     follower_ohm: float = 2000.0
     # fast error amplifier: unequal halves, a resistive load to VCC
     pair_width_um: float = 400.0
-    pair_ratio: float = 2.5
+    pair_ratio: float = 2.0
     pair_length_um: float = 0.45
-    load_ohm: float = 1800.0
+    load_ohm: float = 2400.0
     idle_load_ohm: float = 300.0
     # pass device and its gate
-    pass_width_um: float = 1600.0
+    pass_width_um: float = 900.0
     pass_length_um: float = 0.4
-    pass_fingers: int = 80
+    pass_fingers: int = 45
     gate_pullup_ohm: float = 20e3
     # slow offset path
     integrator_farads: float = 1e-12
@@ -136,7 +136,7 @@ def netlist(regulator=None):
     add(parts.cmim("CI", "SO", "VSS", r.integrator_farads))
 
     # pass device, its follower, and the pull-up that holds it off until the bias is up
-    add(["XQF VCC EO PG VSS npn13G2 Nx=1",
+    add(["XQF VCC EO PG VSS npn13G2 Nx=8",
          f"XMP VREG PG VCC VCC sg13_hv_pmos w={r.pass_width_um:g}u l={r.pass_length_um:g}u ng={r.pass_fingers}"])
     add(parts.rppd("RPU", "VCC", "PG", r.gate_pullup_ohm, 0.5))
     add(parts.cmim("CREG", "VREG", "VSSR", r.decoupling_farads))

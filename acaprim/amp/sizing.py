@@ -55,7 +55,7 @@ class Targets:
     dropout: float = 0.28
     z0: float = 50.0
     # Q2's collector must be a low impedance down to about 50 MHz, or K falls below 1 there
-    cb2_farads: float = 35e-12
+    cb2_farads: float = 70e-12
     cg_farads: float = 2e-12
     rg_ohm: float = 10e3
     widths_um: dict = dataclasses.field(default_factory=lambda: {"RF": 4.0, "RL": 8.0, "RE1": 10.0, "RP": 4.0,
