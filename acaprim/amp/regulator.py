@@ -40,6 +40,7 @@ class Regulator(Reference):
     pass_length_um: float = 0.4
     pass_fingers: int = 45
     gate_pullup_ohm: float = 20e3
+    follower_collector_ohm: float = 800.0
     # slow offset path
     integrator_farads: float = 1e-12
 
@@ -136,9 +137,14 @@ def netlist(regulator=None):
     add(parts.cmim("CI", "SO", "VSS", r.integrator_farads))
 
     # pass device, its follower, and the pull-up that holds it off until the bias is up
-    add(["XQF VCC EO PG VSS npn13G2 Nx=8",
+    add(["XQF FC EO PG VSS npn13G2 Nx=8",
          f"XMP VREG PG VCC VCC sg13_hv_pmos w={r.pass_width_um:g}u l={r.pass_length_um:g}u ng={r.pass_fingers}"])
     add(parts.rppd("RPU", "VCC", "PG", r.gate_pullup_ohm, 0.5))
+
+    # While the rail is in dropout on a slow ramp, the error amplifier pulls the pass gate far below VCC. A diode
+    # across the load bounds that swing to one Vbe, and the collector resistor keeps the follower's Vce within 1.4 V.
+    add(["XQC VCC VCC EO VSS npn13G2 Nx=1"])
+    add(parts.rppd("RFC", "VCC", "FC", r.follower_collector_ohm, 1.0))
     add(parts.cmim("CREG", "VREG", "VSSR", r.decoupling_farads))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
