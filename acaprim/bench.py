@@ -10,8 +10,11 @@ import time
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]@#:-]*)\s*=\s*({NUMBER})\s*$")
+# A transient op is ngspice's last resort after every stepping method has failed, and its answer need not be a
+# DC solution (a large capacitor may still be charging), so it fails the run like an error does.
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|could not find|undefined parameter|too (few|many) parameters", re.I | re.M)
+                    r"unable to open|could not find|undefined parameter|too (few|many) parameters|transient op started",
+                    re.I | re.M)
 
 
 class BenchError(RuntimeError):

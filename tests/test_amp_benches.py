@@ -503,3 +503,11 @@ def test_pullup_share():
     for pullup in ([gain * total * 1.01], [math.nan], []):
         with pytest.raises(bench.BenchError):
             noise_bench.pullup_share_db(total, gain * total, pullup)
+
+
+def test_transient_op_is_a_failed_run():
+    """ngspice's fallback after every stepping method failed, as the packaged bench at bcs_cold printed it."""
+    log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n" \
+          "Note: Transient op finished successfully\n"
+    assert bench.ERRORS.search(log)
+    assert not bench.ERRORS.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")

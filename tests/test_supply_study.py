@@ -372,3 +372,11 @@ def test_stored_run_that_is_absent_is_a_failure(tmp_path):
     kept = result("regulated", "tt", "sp", {"s21_1g_db": [14.0]})
     (tmp_path / "sp" / "result.json").write_text(study.json.dumps(study.dataclasses.asdict(kept)))
     assert study.stored(job) == kept
+
+
+def test_failure_names_paths_inside_the_project():
+    error = f"ngspice exited with 1 on {ROOT}/build/study/x/sp.sp; see {ROOT}/build/study/x/sp.log"
+    found = study.judge("regulated", "tt", "sp", "python3 benches/amp/sp.py", 1.0, 1, "", error)
+    print(found.error)
+    assert found.failed and not found.figures
+    assert found.error == "ngspice exited with 1 on build/study/x/sp.sp; see build/study/x/sp.log"

@@ -96,9 +96,14 @@ def setup():
 
 # decks
 
+# Without a floor on gmin the packaged operating point at bcs_cold failed every stepping method and ngspice fell
+# back to a transient op that left Q2 at 13.9 mA. 1e-10 S adds at most a fraction of a nA at any node.
+GMIN_OPTION = ".options gmin=1e-10"
+
+
 def deck(setup, title, lines, control):
     """A deck around the corner header, the netlist and the DUT line."""
-    text = [title, f'.include "{setup.header}"', f'.include "{setup.netlist}"', "", DUT, *lines, "",
+    text = [title, f'.include "{setup.header}"', f'.include "{setup.netlist}"', GMIN_OPTION, "", DUT, *lines, "",
             ".control", "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(text)
 

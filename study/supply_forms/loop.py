@@ -72,7 +72,8 @@ def open_netlist(text):
 
 
 def deck(setup, netlist, title, lines, control):
-    text = [title, f'.include "{setup.header}"', f'.include "{netlist}"', "", OPEN_DUT, *benchkit.supplies(),
+    text = [title, f'.include "{setup.header}"', f'.include "{netlist}"', benchkit.GMIN_OPTION, "", OPEN_DUT,
+            *benchkit.supplies(),
             *benchkit.terminations(), *lines, "", ".control", "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(text)
 

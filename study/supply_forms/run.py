@@ -156,9 +156,14 @@ def figures_of(text):
     return values
 
 
+def relative(text):
+    """Text with the project's root taken off its paths, so that the results read the same on any checkout."""
+    return text.replace(f"{ROOT}/", "")
+
+
 def last_error(text):
     lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1] if lines else "no output"
+    return relative(lines[-1]) if lines else "no output"
 
 
 def judge(form, corner, name, command, seconds, status, stdout, stderr):
@@ -168,7 +173,7 @@ def judge(form, corner, name, command, seconds, status, stdout, stderr):
     try:
         figures = figures_of(stdout)
     except StudyError as error:
-        return Result(form, corner, name, command, seconds, status, {}, str(error))
+        return Result(form, corner, name, command, seconds, status, {}, relative(str(error)))
     if not figures:
         return Result(form, corner, name, command, seconds, status, {}, "printed no figure")
     return Result(form, corner, name, command, seconds, status, figures)
@@ -299,7 +304,7 @@ def run_faults(build, netlist=None):
     (folder / "stdout.txt").write_text(done.stdout)
     (folder / "stderr.txt").write_text(done.stderr)
     result = judge(cell.CHOSEN, "tt", "faults", command, seconds, done.returncode, done.stdout, done.stderr)
-    result.notes = [line.replace(f"{ROOT}/", "") for line in done.stdout.splitlines()
+    result.notes = [relative(line) for line in done.stdout.splitlines()
                     if line.startswith("faults: ") and " failed" in line]
     (folder / "result.json").write_text(json.dumps(dataclasses.asdict(result), indent=1))
     return result
@@ -310,7 +315,9 @@ def stored(job):
     path = job.folder / "result.json"
     if not path.is_file():
         return Result(job.form, job.key[1], job.bench, job.command, 0.0, -1, {}, f"no stored run in {job.folder}")
-    return Result(**json.loads(path.read_text()))
+    found = Result(**json.loads(path.read_text()))
+    found.error, found.notes = relative(found.error), [relative(note) for note in found.notes]
+    return found
 
 
 # tables
