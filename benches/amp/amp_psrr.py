@@ -91,6 +91,8 @@ def main():
                f"alter rlink = {LINK_OHM:g}", "alter @vboard[acmag] = 0", "alter @vsig[acmag] = 1",
                f"ac lin 1 {GAIN_AT:g} {GAIN_AT:g}", "wrdata psrr_s21.txt v(sig) v(load)",
                "set filetype=binary", "save v(board_vcc) v(load)",
+               # the trapezoidal rule stopped at the tone's first picosecond (timestep too small at tt and wcs_cold)
+               "option method=gear",
                f"tran {TONE_STEP:g} {WINDOW[1]:g} 0 {TONE_STEP:g}", "write psrr_tone.raw v(board_vcc) v(load)"]
     title = "amp_psrr: ripple on the board's VCC to OUT, on bond wires"
     output = benchkit.simulate(setup, "amp_psrr", benchkit.deck(setup, title, deck_lines(), control))
