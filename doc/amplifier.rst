@@ -43,24 +43,26 @@ Sizing
    * - RF
      - 336 Ω, OUT to IN
    * - RL
-     - 153 Ω, VREG to Q1's collector
+     - 143 Ω, VREG to Q1's collector
    * - RE1
-     - 6.4 Ω, six parallel segments
+     - 9.5 Ω, four parallel segments
    * - RP
-     - 655 Ω, VREG to IN (the level shift)
+     - 663 Ω, VREG to IN (the level shift)
    * - RC2
-     - 113 Ω, with 7 pF of cap_cmim to VSS
+     - 102 Ω, with 70 pF of cap_cmim to VSS
+   * - Q1, Q2
+     - npn13G2 of Nx 8 and Nx 4, about 4.4 mA each
    * - OUT sink
-     - 6.0 mA, sg13_lv NMOS, 60 units mirrored from NBIAS
+     - 5.9 mA, sg13_lv NMOS, 59 units mirrored from NBIAS
 
-The level shift is the current that RP pulls from VREG into IN. It flows through RF towards OUT and drops about 0.6 Vbe, which puts Q1's collector near 1.45 Vbe. Because the regulator makes VREG proportional to a Vbe, this current tracks Vbe, so Q1's Vce stays within 1.4 V when cold and OUT stays above the sink's saturation when hot. The sizing predicts Q1's Vce of 1.16 to 1.29 V and OUT of 0.36 to 0.39 V. Its tests compare the predicted gm, S21 and Q1's Vce with an ngspice operating point and ``sp`` run at tt (0.3 % on gm, 0.4 dB on S21, 1 mV on Vce1), and Vbe with the model at -20, 27 and 85 °C.
+The level shift is the current that RP pulls from VREG into IN. It flows through RF towards OUT and drops about 0.6 Vbe, which puts Q1's collector near 1.45 Vbe. Because the regulator makes VREG proportional to a Vbe, this current tracks Vbe, so Q1's Vce stays within 1.4 V when cold and OUT stays above the sink's saturation when hot. The sizing predicts Q1's Vce of 1.15 to 1.28 V and OUT of 0.36 to 0.39 V. Its tests compare the predicted gm, S21 and Q1's Vce with an ngspice operating point and ``sp`` run at tt (0.4 % on gm, 0.4 dB on S21, 0.3 mV on Vce1), and Vbe with the model at -20, 27 and 85 °C.
 
 Supply forms
 ------------
 
 Two supply forms are drawn with the same core and the same ports.
 
-The regulated form (``wideband_regulator``, the baseline) makes VREG from VCC with an sg13_hv PMOS pass device of W 1600 µm and L 0.4 µm and 50 pF of cap_cmim to VSSR. Its reference is a Vbe/R cell: two matched hv NMOS source followers put the Vbe of a diode-connected npn13G2 across a 15.4 kΩ rppd, so the reference current is about 50 µA. A start-up transistor pulls the PMOS mirror's gate down until the bias mirror conducts. VR is 2.5 Vbe from two stacked Vbe multipliers, which keeps each HBT's Vce near 0.95 V and makes VR nearly independent of the mirror's output conductance. A 40 kΩ and 2 pF low-pass on VR gives the soft start. The pass gate is driven by an npn13G2 emitter follower whose collector is on VCC and whose error-amplifier load returns to VCC, so the gate follows VCC's ripple. The follower's sink is an hv NMOS driven from VR, so the pass gate stays on its 20 kΩ pull-up to VCC until the soft start has brought VR up. The fast error amplifier is an hv NMOS pair with unequal halves, and a slow OTA that integrates onto 1 pF steers tail current past the output half, so that VREG equals VR at DC.
+The regulated form (``wideband_regulator``, the baseline) makes VREG from VCC with an sg13_hv PMOS pass device of W 900 µm and L 0.4 µm and 50 pF of cap_cmim to VSSR. Its reference is a Vbe/R cell: two matched hv NMOS source followers put the Vbe of a diode-connected npn13G2 across a 15.4 kΩ rppd, so the reference current is about 50 µA. A start-up transistor pulls the PMOS mirror's gate down until the bias mirror conducts. VR is 2.5 Vbe from two stacked Vbe multipliers, which keeps each HBT's Vce near 0.95 V and makes VR nearly independent of the mirror's output conductance. A 40 kΩ and 2 pF low-pass on VR gives the soft start. The pass gate is driven by an npn13G2 emitter follower (Nx 8) whose collector is on VCC and whose error-amplifier load returns to VCC, so the gate follows VCC's ripple. The follower's sink is an hv NMOS driven from VR, so the pass gate stays on its 20 kΩ pull-up to VCC until the soft start has brought VR up. The fast error amplifier is an hv NMOS pair with unequal halves (W 400 µm on VREG, 200 µm on VR) and a 2.4 kΩ load to VCC, and a slow OTA that integrates onto 1 pF steers tail current past the output half, so that VREG equals VR at DC where its range allows. While the rail is in dropout on a slow ramp the error amplifier pulls the pass gate far below VCC, so a diode across its load bounds the swing to one Vbe and an 800 Ω rppd in the follower's collector takes up part of the rest. The pass device's width and the follower's size set how far the error amplifier's output sits below VCC, and with it the fast path's gain and the rail's impedance from 10 to 100 MHz. The best-case corners, where the pass device needs the least gate drive, set them, because a rail of 25 Ω there let Q2's collector current reach IN through RP and pulled K below 1.
 
 The filtered form (``wideband_filtered``, the alternative) has the same reference and bias but no loop: VREG is VCC less the drop in a 53 Ω rppd, decoupled by 50 pF of cap_cmim to VSSR, and the core's own ripple cancellation between RL and RP is all the rejection it adds.
 
@@ -71,7 +73,7 @@ The study runs every amplifier bench on both forms at the five corners of the sp
 
    python3 study/supply_forms/run.py
 
-It writes ``study/supply_forms/results.csv`` and ``study/supply_forms/results.md``, whose table is copied below. It takes about 40 minutes on 2 cores, so it runs outside CI.
+It writes ``study/supply_forms/results.csv`` and ``study/supply_forms/results.md``, whose table is copied below. It takes about 28 minutes on 2 cores, so it runs outside CI.
 
 .. include:: supply_forms_table.rst
 

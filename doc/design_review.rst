@@ -290,7 +290,7 @@ These faults were found after parts 1 to 3 had landed, by computing the primitiv
 Supply-form study and the chosen form
 -------------------------------------
 
-Part 4 drew two supply forms around the sized core (see the guide's page on the wideband amplifier) and ran every amplifier bench on both at the five corners with ``python3 study/supply_forms/run.py``. The regulated form is chosen. It meets the supply current, reference, lv terminal, current-density and start-up rows at every corner and holds the quiescent HBT Vce at 1.16 to 1.29 V, where the filtered form put Q1's Vce at 1.68 to 1.72 V during the ramps, an sg13_lv terminal at 1.16 V, S11 at -7.5 dB and its own rejection at 14.7 to 15.5 dB. The regulated form still misses K at the best-case corners and Q1's Vce during power-up at the cold corners, and those rows stay on ``signoff/pending`` with their best figures.
+Part 4 drew two supply forms around the sized core (see the guide's page on the wideband amplifier) and ran every amplifier bench on both at the five corners with ``python3 study/supply_forms/run.py``. The regulated form is chosen. It meets every amplifier row at every corner except hbt_vce, and holds the quiescent HBT Vce at 1.15 to 1.27 V, but Q1 and the follower pass 1.4 V for a moment at power-up at the cold corners (1.46 V at wcs_cold, 1.42 V at bcs_cold), so that row stays on ``signoff/pending`` with its best figure. The filtered form misses K at every corner (0.65 to 0.86), Q1's Vce (1.53 to 1.77 V), S11 at wcs_cold and wcs_hot (-9.4 and -9.7 dB) and its own rejection (15.2 to 17.0 dB).
 
 .. list-table::
    :header-rows: 1
@@ -309,13 +309,13 @@ Part 4 drew two supply forms around the sized core (see the guide's page on the 
    * - D2
      - The error amplifier's bleed and trim PMOS sat 0.07 to 0.19 V below VCC, in triode, and loaded its output, so its gain was 0.63 where 5 was meant, and the regulator's output impedance was 29 Ω from 1 to 100 MHz.
      - high
-     - The pair has unequal halves (W 400 and 160 µm) so that the output half runs at a small current, and the slow path steers tail current past it. With a resistive load and a drop of only 0.07 to 0.19 V, an MOS pair cannot reach a gain of 5 (that would need 38 mS per mA). The fast path's gain is about 1 at bcs_hot and 3 at wcs_cold.
-     - ``study/supply_forms/loop.py``: phase margin 57 to 98° with the fast loop crossing at 92 to 260 MHz.
+     - The pair has unequal halves (W 400 and 200 µm) so that the output half runs at a small current, and the slow path steers tail current past it. With a resistive load and a drop of only 0.07 to 0.25 V, an MOS pair cannot reach a gain of 5 (that would need 38 mS per mA), so the fast path's gain depends on the drop, which the pass device's gate drive sets. A follower on Nx 8 and a pass device of 900 µm widen the drop at the best-case corners (see D3).
+     - ``study/supply_forms/loop.py`` at five corners (see D8).
    * - D3
      - K fell to 0.976 at 80 MHz at tt, with S22 at -3.8 dB, because Q2's collector was not a low impedance below about 100 MHz (113 Ω and 7 pF).
      - high
-     - The bypass on Q2's collector was raised to 35 pF, which gave K of 1.004 at tt. K is still 0.83 and 0.87 at about 40 MHz at bcs_cold and bcs_hot, where the regulator's output impedance is highest, so row k_min stays open.
-     - Bench sp at five corners; ``signoff/pending`` holds row k_min with its best figure.
+     - The bypass on Q2's collector was raised to 35 pF, which gave K of 1.004 at tt, but K stayed at 0.83 and 0.87 near 40 MHz at bcs_cold and bcs_hot. There the rail's impedance rose to 25 Ω from 17 to 69 MHz, and with an ideal rail K was 1.44. Putting RP and RC2 alone on a 25 Ω rail gave K of 0.19, so Q2's collector current reached IN through the shared rail and RP. The follower moved to Nx 8 and the pass device to 900 µm, which raise the error amplifier's drop and its gain at the best-case corners (the rail's impedance fell to about 11 Ω at bcs_cold), the load to 2.4 kΩ, and the bypass on Q2's collector to 70 pF. K is then at least 1.04 at every corner.
+     - Bench sp at five corners.
    * - D4
      - NF at 5 GHz was 5.80 dB at wcs_hot with Q1 on Nx 4.
      - high
@@ -331,6 +331,16 @@ Part 4 drew two supply forms around the sized core (see the guide's page on the 
      - high
      - Open. The level shift has to rise faster than VREG at low VREG (for example a Vbe-referred current into IN rather than a pull-up from VREG), or Q1's nominal Vce has to be lower.
      - Row hbt_vce, which ``signoff/pending`` holds with the best figure of 1.44 V.
+   * - D7
+     - After D3, the follower's Vce reached 1.549 V at wcs_cold and 1.505 V at bcs_cold about 0.8 ms into the 1 ms ramp, while the rail was in dropout and the error amplifier pulled the pass gate down. Its quiescent Vce is 0.8 to 1.25 V.
+     - high
+     - A diode across the error amplifier's load bounds its swing, and an 800 Ω rppd in the follower's collector takes up 0.4 V. The study then gave 1.46 V at wcs_cold and 1.42 V at bcs_cold for the follower, beside Q1's 1.44 and 1.42 V, so row hbt_vce stays open.
+     - Bench soa over both ramps at five corners; row hbt_vce on ``signoff/pending``.
+   * - D8
+     - After D3 and D7 the regulator's loop has less margin: the study's loop break gives a phase margin of 41.5° (wcs_cold) to 64.5° (bcs_hot) and a gain margin of 6.1 to 10.5 dB, where the first cut had 57 to 98° and 12.7 to 24.7 dB. The same study first stopped twice: the packaged operating point at bcs_cold fell back to a transient op with Q2 at 13.9 mA, and the tone of amp_psrr hit "timestep too small" at its first picosecond.
+     - medium
+     - A transient op now fails any run (``acaprim.bench``), the amplifier's decks set gmin to 1e-10 S, and the tone runs with Gear integration. The loop margin is open: a load-step run of the chosen form with the package is the check to add before layout.
+     - ``tests/test_amp_benches.py::test_transient_op_is_a_failed_run``; ``study/supply_forms/loop.py`` at five corners.
 
 The chosen form was then reviewed once by a reviewer who got only the specification, the page on changes to the plan, and a description of the form with its netlist. The reviewer worked the cases through with small ngspice runs, with the bond wires, the 100 Ω VSS-VSSR link and board-returned RF ports in every bench.
 
@@ -356,18 +366,18 @@ The chosen form was then reviewed once by a reviewer who got only the specificat
    * - V3
      - Settling after the 10 ns ramp took 1846 ns at bcs_cold and 2463 ns at bcs_hot, because the slow path's 5 pF charged at 5 µA.
      - medium
-     - The slow path integrates onto 1 pF with a 20 µA tail. The startup bench reads 404 to 722 ns.
+     - The slow path integrates onto 1 pF with a 20 µA tail. The startup bench reads 281 to 510 ns.
      - Bench startup at five corners.
    * - V4
      - The slow path was out of range at both wcs corners, where its steering transistor was cut off, and 1 to 4 mA of extra load on VREG moved VREG - VR by up to -20.8 mV at wcs_cold.
      - medium
-     - The output half was widened (ratio 2.5), so the steering conducts 50 to 470 µA at every corner. The OTA's finite gain still leaves VREG 15 mV above VR at wcs_cold.
+     - Open. A wider output half brought the steering into range at every corner, but it lowered K at bcs_cold (D3), and with the halves at 2:1 the steering is cut off again at both wcs corners. VREG then stands 4 mV above and 6 mV below VR at wcs_cold and wcs_hot, held by the fast path alone. A slow path that can also add to the drop is needed.
      - The operating point of every bench; a load sweep of VREG is not yet a test.
    * - V5
      - With the package, rejection was 22.4 dB at wcs_cold and fell to 19.1 dB with the 0.3 pF from VCC to VSS that the plan allows, and to 14.4 dB with a 10 Ω link. The 50 pF on VREG resonates with the VSSR wire at 712 MHz.
      - high
      - Open for part 7. Two VSSR wires (0.5 nH, 0.05 Ω) gave 22.3 dB with 0.3 pF in the reviewer's run. The capacitance budget is set from the extracted wells in part 5.
-     - Bench amp_psrr (21.4 to 25.7 dB with the 100 Ω link, 13.5 to 19.8 dB with 10 Ω); rows psrr_ac and psrr_switching of the receive path.
+     - Bench amp_psrr (22.8 to 27.2 dB with the 100 Ω link, 14.9 to 22.4 dB with 10 Ω); rows psrr_ac and psrr_switching of the receive path.
    * - V6
      - With 1 µF board blocks on the RF ports, IN is held near 0.17 V after power-up, Q1 stays off with its Vce at 1.57 to 1.60 V, and the supply current is 1.5 times its operating value.
      - medium

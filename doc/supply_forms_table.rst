@@ -1,4 +1,4 @@
-The regulated form's sp, noise and supply figures below were made with the committed netlist (Q1 on Nx 8, 35 pF on Q2's collector) by ``benches/amp/sp.py``, ``noise.py`` and ``supply.py`` under a signoff-style environment at each corner. Its soa, startup, amp_psrr and loop figures, and every figure of the filtered form, come from one run of ``python3 study/supply_forms/run.py``, which began before Q1 was moved from Nx 4 to Nx 8 and the bypass from 7 to 35 pF, so they belong to that earlier core. The filtered form's soa and startup benches at bcs_hot had not finished in that run and are marked as not run. A figure that misses its row is marked with an asterisk.
+The table is copied from ``study/supply_forms/results.md``, which ``python3 study/supply_forms/run.py`` writes, on the committed netlists of both forms. The full run took 28 minutes on 2 cores. The amp_psrr bench was run again for both forms with ``--benches amp_psrr`` after its tone moved to Gear integration, and the tables were rebuilt from the stored runs with ``--rewrite``. A figure that misses its row is marked with an asterisk. The rejection is the amplifier-level ``ac_min_db`` of ``benches/amp/amp_psrr.py`` from 1 kHz to 1 GHz with the package and a 100 Ω VSS-VSSR link, marked against 20 dB only as a guide, because the specification's row belongs to the receive path. Q2's current is the same bench's, beside it. The phase margin is ``pm_deg`` of ``study/supply_forms/loop.py``, from a loop break at the error amplifier's VREG input. Every other column is the figure of the bench that signoff will run for that row (``results.md`` names each command).
 
 .. list-table:: Supply forms at five corners (schematic)
    :header-rows: 1
@@ -15,147 +15,160 @@ The regulated form's sp, noise and supply figures below were made with the commi
      - ref ratio
      - op ratio
      - settle (ns)
-     - rejection (dB), Q2 (mA)
+     - rejection (dB)
+     - Q2 (mA)
      - phase margin (°)
    * - regulated, tt
-     - 13.90
-     - 25.2
-     - 1.027
+     - 13.9
+     - 25.3
+     - 1.16
      - 3.91
-     - 11.50
-     - -15.9
-     - 1.36
-     - 0.47
+     - 11.5
+     - -18.8
+     - 1.35
+     - 0.465
      - 0.997
-     - 1.000
-     - 722
-     - 23.4, 4.25
-     - 74.9
+     - 1.0000 to 1.0001
+     - 380.9
+     - 25.0
+     - 4.22
+     - 50.9
    * - regulated, wcs_cold
-     - 14.37
-     - 21.5
-     - 1.175
-     - 3.70
-     - 11.41
-     - -16.8
-     - 1.44*
+     - 14.3
+     - 21.4
+     - 1.24
+     - 3.71
+     - 11.3
+     - -17.8
+     - 1.46*
      - 0.51
      - 0.969
-     - 0.997 to 1.004
-     - 472
-     - 21.7, 3.94
-     - 56.7
+     - 1.0000 to 1.0000
+     - 484.2
+     - 22.8
+     - 3.94
+     - 41.5
    * - regulated, wcs_hot
-     - 13.02
-     - 18.8
-     - 1.186
-     - 4.89
-     - 9.11
-     - -11.9
-     - 1.29
+     - 13.0
+     - 18.9
+     - 1.31
+     - 4.9
+     - 9.04
+     - -13.2
+     - 1.27
      - 0.46
      - 0.827
-     - 1.000 to 1.001
-     - 462
-     - 25.7, 3.54
-     - 67.0
+     - 1.0000 to 1.0000
+     - 509.6
+     - 27.2
+     - 3.5
+     - 47.0
    * - regulated, bcs_cold
-     - 14.35
-     - 33.6
-     - 0.834*
+     - 14.3
+     - 33.9
+     - 1.04
      - 3.13
-     - 14.15
-     - -15.6
+     - 14.1
+     - -16.9
      - 1.42*
-     - 0.50
-     - 1.185
-     - 1.000
-     - 404
-     - 21.4, 5.03
-     - 86.9
+     - 0.495
+     - 1.18
+     - 1.0000 to 1.0000
+     - 281.5
+     - 23.1
+     - 5.06
+     - 60.5
    * - regulated, bcs_hot
-     - 13.07
-     - 28.7
-     - 0.868*
+     - 13.1
+     - 29.2
+     - 1.11
      - 4.28
-     - 11.29
-     - -12.9
-     - 1.26
-     - 0.43
-     - 1.007
-     - 1.000
-     - 476
-     - 24.6, 4.49
-     - 97.9
+     - 11.3
+     - -18.4
+     - 1.25
+     - 0.42
+     - 1.01
+     - 1.0000 to 1.0000
+     - 299.4
+     - 26.3
+     - 4.44
+     - 64.5
    * - filtered, tt
-     - 14.05
-     - 34.1
-     - 0.678*
-     - 4.60
-     - 10.88
-     - -9.6*
-     - 1.68*
-     - 1.13
+     - 14.0
+     - 24.4
+     - 0.754*
+     - 3.88
+     - 10.8
+     - -11.1
+     - 1.63*
+     - 1.11
      - 0.997
-     - 1.000
-     - 216
-     - 15.5*, 4.17
+     - 1.0000 to 1.0000
+     - 224.3
+     - 15.9*
+     - 4.14
      - no loop
    * - filtered, wcs_cold
-     - 13.65
-     - 29.3
-     - 0.703*
-     - 4.68
-     - 9.08
-     - -7.5*
-     - 1.72*
-     - 1.16
+     - 13.8
+     - 20.6
+     - 0.767*
+     - 3.82
+     - 9.03
+     - -9.36*
+     - 1.63*
+     - 1.14
      - 0.969
-     - 1.000
-     - 263
-     - 14.7*, 4.30
+     - 1.0000 to 1.0000
+     - 273.3
+     - 15.2*
+     - 4.25
      - no loop
    * - filtered, wcs_hot
-     - 13.33
-     - 25.1
-     - 0.806*
-     - 5.68*
-     - 9.13
-     - -7.9*
-     - 1.59*
-     - 1.08
+     - 13.5
+     - 18.0
+     - 0.859*
+     - 4.78
+     - 9.11
+     - -9.66*
+     - 1.53*
+     - 1.06
      - 0.827
-     - 1.000
-     - 248
-     - 15.0*, 3.36
+     - 1.0000 to 1.0000
+     - 259.2
+     - 15.4*
+     - 3.31
      - no loop
    * - filtered, bcs_cold
-     - 14.58
-     - 46.6
-     - 0.564*
-     - 3.64
-     - 13.02
-     - -12.3
-     - 1.79*
-     - 1.16
-     - 1.185
-     - 1.000
-     - 186
-     - 16.6*, 5.04
+     - 14.4
+     - 33.0
+     - 0.653*
+     - 3.13
+     - 12.9
+     - -12.9
+     - 1.73*
+     - 1.15
+     - 1.18
+     - 1.0000 to 1.0000
+     - 192.4
+     - 16.9*
+     - 5.05
      - no loop
    * - filtered, bcs_hot
-     - 14.12
-     - 37.6
-     - 0.688*
-     - 4.62
-     - 13.02
-     - -12.7
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 16.9*, 3.81
+     - 13.9
+     - 27.6
+     - 0.772*
+     - 4.04
+     - 13.0
+     - -13.4
+     - 1.76*
+     - 1.03
+     - 1.01
+     - 1.0000 to 1.0000
+     - 183.1
+     - 17.0*
+     - 3.82
      - no loop
 
-The rejection column is the amplifier-level ``ac_min_db`` of ``benches/amp/amp_psrr.py`` from 1 kHz to 1 GHz with the package and a 100 Ω VSS-VSSR link. The specification's 20 dB row belongs to the receive path and is measured there, so the column is marked against 20 dB only as a guide. The phase margin is ``pm_deg`` of ``study/supply_forms/loop.py``, from a loop break at the error amplifier's VREG input. ``python3 study/supply_forms/faults.py`` ran the feedback faults on the committed netlist at tt: the design gives S21 of 13.90 dB and K of 1.03, RF at half its value gives 9.95 dB and K of 1.15, and with RF open at OUT the gain stays below -49 dB up to 40 GHz, so the sp bench finds no band edge and fails. Both fail the 12 dB row without any change to the design.
+The regulated form's loop has a gain margin of 6.1 to 10.5 dB and crosses unity at 254 to 345 MHz. With a 10 Ω link in place of 100 Ω its rejection falls to 14.9 to 22.4 dB, and the 0.97 GHz tone reads 23.2 to 27.6 dB.
+
+``python3 study/supply_forms/faults.py`` ran the feedback faults on the committed netlist at tt. The design gives S21 of 13.89 dB and K of 1.16. With RF at half its value S21 is 9.94 dB and K is 1.30. With RF open at OUT the gain stays below -49 dB up to 40 GHz, so the sp bench finds no band edge and fails. Both faults fail the 12 dB row without any change to the design.

@@ -586,7 +586,8 @@ def main(argv=None):
         results = [stored(job) for job in jobs] + [run_extra() for run_extra in extra]
         record = options.build / "study.json"
         kept = json.loads(record.read_text()) if record.is_file() else {}
-        seconds, state = kept.get("seconds"), kept.get("state", "the state of acaprim/amp at the runs was not recorded")
+        # the stored runs may come from more than one run, so the time is their sum, not the last run's
+        seconds, state = None, kept.get("state", "the state of acaprim/amp at the runs was not recorded")
     else:
         print(f"study: {len(jobs) + len(extra)} runs, {WORKERS} at once, into {options.build}", flush=True)
         results = run_all(jobs, options.build, extra)
