@@ -16,6 +16,7 @@ deps:
 # once (signoff plants its faults in parallel) remove each other's files. Give each build its own.
 build: deps
 	@scratch=$$(mktemp -d); TMPDIR=$$scratch $(KLAYOUT) -zz -r acaprim/build.py; status=$$?; rm -rf $$scratch; exit $$status
+	$(PYTHON) -m acaprim.amp.cell --write build/spice/wideband_amp.spice
 
 # Own layout checks on every built cell: LU.b, wide-metal spacing, guard rings and shields
 checks: build

@@ -98,13 +98,58 @@ Each bench in ``benches/amp/`` is a ``signoff`` command bench: it includes the c
      - operating point
      - ivcc_ma
    * - startup
-     - VCC ramps of 10 ns (5 ps steps) and 1 ms (10 ns steps)
+     - VCC ramps of 10 ns (20 ps steps) and 1 ms (100 ns steps), held 2 µs
      - op_ratio (reference current, VREG and supply current at the end of each ramp), settle_ns
    * - soa
      - operating point and both ramps
      - vce_max_v, vce_min_v, lv_max_v, ic_per_emitter_ma, rppd_ma_per_um, ref_ratio, with a listing of every sg13_lv device and HBT
    * - amp_psrr
-     - ``.ac`` from 1 kHz to 1 GHz and a 0.97 GHz tone, with 1 nH and 0.1 Ω on VCC, VSS and VSSR, the RF ports returned to board ground, and VSS and VSSR linked by 100 Ω (and once by 10 Ω)
+     - ``.ac`` from 1 kHz to 1 GHz and a 0.97 GHz tone, with 1 nH and 0.1 Ω on VCC, VSS and VSSR, the RF ports returned to board ground, VSS and VSSR linked by 100 Ω (and once by 10 Ω), and 0.3 pF from die VCC to die VSS (and once without)
      - ac_min_db, tone_db, beside i_q2_ma and s21_1g_db
 
 The RF ports of the startup bench are DC-blocked by 10 pF rather than by the board's 1 µF, because a 1 µF block charges through 50 Ω for about 50 µs and holds Q1 off meanwhile, so the supply current at the end of a ramp would measure the block and not the amplifier. The real board's blocks are a case for the datasheet.
+
+Compression and intercept
+-------------------------
+
+Two more command benches in ``benches/amp/`` measure the amplifier's large-signal figures at 1 GHz between 50 Ω ports. Their rows in the specification are stretch rows, so ``signoff`` prints them but they gate nothing. Like the other benches, each checks the reference current at the operating point and exits non-zero when a simulation or a measurement fails. Input powers are the available power of the 50 Ω source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - figures
+     - row
+   * - compress
+     - one ``.tran`` whose 1 GHz drive steps through 23 levels from -40 to -6 dBm, 10 ns each, with the output read over the second half of each step
+     - op1db_dbm
+     - OP1dB at least -3 dBm
+   * - twotone
+     - one ``.tran`` with tones at 0.99 and 1.01 GHz of -35 dBm each, read from 20 to 120 ns
+     - oip3_dbm, iip3_dbm
+     - OIP3 at least 5 dBm
+
+The compression bench takes the small-signal gain from its first level and interpolates the 1 dB point between the two levels around it, and a sweep that never compresses by 1 dB fails. The two-tone bench prints all four powers and the intercept of each side, while its figures compare the smaller tone with the larger IM3 product. The maximum step of both decks is a hundredth of the shortest period.
+
+The two benches use different DC blocks. The drive of the compression bench shifts the DC level at IN, and a 1 µF block would take most of a millisecond to follow it, so its ports are blocked by 50 pF (3.2 Ω at 1 GHz). The two tones barely move the bias, so that bench keeps 1 µF. A small block there would present about 160 Ω at the 20 MHz beat and read OIP3 0.2 dB low.
+
+``tests/test_amp_stretch.py`` runs both benches on a memoryless cubic stand-in (``tests/cases/amp_stretch_cubic.spice``) and compares them with the closed forms. OP1dB, OIP3 and every tone power agree within 0.05 dB, also when a series resonator tilts the response so that each IM3 product in turn lies on the worse side.
+
+OP1dB misses its stretch row at every corner (the table under Sign-off). The OUT sink's headroom is the likely limit (design review V7).
+
+Sign-off
+--------
+
+The amplifier enters ``signoff/receive_path.toml`` as the cell ``wideband_amp`` with the ports IN, OUT, VCC, VSS and VSSR, and with no layout yet. ``make build`` writes its netlist from the sizing code into ``build/spice/wideband_amp.spice``, and ``signoff`` holds that schematic to every amplifier row at the five corners, as the items ``ROW/schematic``. The rows themselves stay on ``signoff/pending`` until the layout exists. Every bench above is a ``[[bench]]`` of the configuration, supply_current runs its 10 mismatch samples at tt, and the project adds three rows of its own: the supply current at every corner (``supply_current_corners``, because signoff draws the samples at tt only) and the rejection of the packaged amplifier by ``.ac`` and by the 0.97 GHz tone (``amp_psrr_ac`` and ``amp_psrr_tone``, at least 20 dB). The fault ``feedback_halved_schematic`` writes RF at half its value and must fail ``s21_1g/schematic``.
+
+You run it with::
+
+   make build
+   signoff run signoff/receive_path.toml
+
+On 2 cores the configuration takes about 5.5 minutes, most of it in the two ramps, which startup and soa share through a cache in ``build/amp_ramps``. The table below is written by ``python3 doc/signoff_table.py --run "..."`` from the run's ``build/signoff/receive_path/spec/values.csv``. Each entry is the worst value at that corner, bold where the row is missed.
+
+.. include:: amplifier_signoff_table.rst
+
+Three rows are missed on the schematic. Every HBT stays within 1.4 V at the operating point (at most 1.27 V), but during power-up the pass device's follower reaches 1.46 V at wcs_cold on the 1 ms ramp while the rail is in dropout, and Q1 reaches 1.44 V at wcs_cold and 1.42 V at bcs_cold while VREG passes about 1.5 V with Q1 still off (design review D6 and D7). The amplifier-level rejection falls to 19.5 dB at 1 GHz at wcs_cold and 19.7 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 22.4 dB at wcs_cold without it, and the 0.97 GHz tone reads 20.0 dB at wcs_cold (design review A3 and V5). Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.

@@ -422,3 +422,108 @@ Earlier findings that part 4 covers
      - Bench amp_psrr at five corners with the bond wires, board-returned ports and the VSSR link, beside i_q2_ma and s21_1g_db.
    * - H4, S1
      - Bench soa over the operating point and both ramps, with the listing of every sg13_lv device.
+
+The amplifier's schematic in sign-off
+-------------------------------------
+
+Before the amplifier's schematic entered ``signoff/receive_path.toml``, one reviewer was given only the plan, the specification and a description of the change: the schematic held to every amplifier row by the study's benches, the stretch benches compress and twotone, the amplifier-level rejection rows, the new primitives for the pass device, the error amplifier's group, the reference resistor and Q2's decoupling, and coarser maximum steps on the ramps. The reviewer worked its cases by hand and simulated nothing. Its findings follow, with what was done about each. Figures named "sign-off run" come from ``signoff run signoff/receive_path.toml`` on the committed netlist (``doc/amplifier_signoff_table.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - The RF benches tie VSSR to ground, so VREG's only decoupling returns ideally. Through a 1 nH VSSR wire, VREG would see 29 Ω to die VSS at 5 GHz and 53 Ω at 10 GHz (hand estimate), which could spoil bandwidth, K and NF on a board.
+     - high
+     - Measured, no change. The sp and noise benches were run once at five corners with their supplies changed to a 1 nH, 0.1 Ω VSSR wire and a 100 Ω or open link (a scratch copy, not committed). S21 moved by at most 0.01 dB, the bandwidth by at most 0.3 GHz, NF by at most 0.01 dB, and K not at all (1.042 at bcs_cold either way). The cross-check could not be read in that set-up, because both copies of the amplifier shared the wire.
+     - Open: the extracted benches of part 5 should repeat the case.
+   * - A2
+     - Nothing in sign-off measures the regulator's own loop, and the bond wires resonate with the 50 pF near 2 GHz, where K and det S at the RF ports cannot see an unstable inner loop.
+     - high
+     - Partly. ``study/supply_forms/loop.py`` gives 41.5° to 64.5° of phase margin and 6.1 to 10.5 dB of gain margin at five corners, without the wires (D8).
+     - Open: a loop bench with the wires in sign-off.
+   * - A3
+     - The rejection bench held no capacitance from die VCC to die VSS, although the layout may hold 0.3 pF, and that path alone gives about 29 dB at 0.97 GHz.
+     - high
+     - Bench amp_psrr now holds 0.3 pF from die VCC to die VSS and prints the rejection without it beside. Both rejection rows then miss at wcs_cold: 19.50 dB at 1 GHz by ``.ac`` (22.40 dB without the capacitance) and 19.98 dB for the tone, as V5 found.
+     - Rows amp_psrr_ac/schematic and amp_psrr_tone/schematic, on ``signoff/pending`` with their figures.
+   * - A4
+     - A fixed 100 Ω link from VSS to VSSR cannot be drawn: every ptap joins one p-well in the kit's LVS unless DigiSub splits it, and with no tie on VSSR the link is open.
+     - high
+     - None yet. A1 shows sp and noise alike with the link at 100 Ω and open.
+     - Open for the layout: the nets of every ring, dummy and bulk terminal of the regulator, and the rejection bench at both link values.
+   * - A5
+     - Mismatch samples could all be equal, and they run at one corner only.
+     - medium
+     - The 10 samples of supply_current load the kit's mismatch sections (signoff) and read 11.32 to 11.62 mA at tt, so mismatch acts; signoff refuses equal samples. Because signoff draws samples at the typical corner only, the project's row supply_current_corners holds the nominal current at every corner (9.04 to 14.14 mA). The slow path's trim range under mismatch is not printed.
+     - Rows supply_current and supply_current_corners; the trim range stays open with V4.
+   * - A6
+     - A reference dead in the operating point would pass the startup rows, which compare the ramps' ends with the operating point.
+     - medium
+     - Already so: reference_alive divides by the design value (``acaprim.amp.regulator.REFERENCE_AMPS``), and every operating-point bench fails below half of it.
+     - ``tests/test_amp_benches.py::test_dead_reference_fails``.
+   * - A7
+     - The settling rule and the ramps' length were not stated.
+     - medium
+     - settle_ns is taken at the last exit from the 2 % band, and a band not held at the end fails. The ramps' maximum steps were raised from 5 ps to 20 ps (10 ns ramp) and from 10 ns to 100 ns (1 ms ramp). At five corners every startup and soa figure agreed with the 5 ps run of ``study/supply_forms/results.csv`` within 0.005 ns of settling and 20 µV of Vce, and the ramps took 76 to 96 s a corner instead of 336 to 385 s.
+     - ``tests/test_amp_benches.py`` (settling in both orders); rows startup and hbt_vce.
+   * - A8
+     - soa mixes quiescent and ramp values, and could miss the regulator's HBTs.
+     - medium
+     - Kept on purpose: vce_max_v is the larger of both, which is stricter than the row's quiescent wording, and the listing prints each HBT's quiescent and ramp Vce. Every npn13G2 of the netlist is walked, the regulator's included.
+     - Row hbt_vce; a DC sweep of VCC over its range is not run.
+   * - A9
+     - The ramps' cache key missed the deck, and two benches at once could both run the ramps or read half a file.
+     - medium
+     - The key now holds the ramp decks' text, and the netlist and header without comments (signoff heads each bench's copy with its name). The first bench takes a lock and runs the ramps, the other waits and reads them; files are written by rename.
+     - ``tests/test_amp_benches.py`` (two benches at once run the ramps once; the key follows the deck and ignores the name).
+   * - A10
+     - A dead follower could pass the rejection rows.
+     - medium
+     - amp_psrr prints Q2's collector current and the packaged S21 beside the rejection (3.94 mA and 11.97 dB at wcs_cold), but does not fail on them.
+     - Open.
+   * - A11
+     - A 20 dB amplifier-level limit leaves nothing for the comparator, and the tone's amplitude was not stated.
+     - medium
+     - The rows keep 20 dB, because with the 0.3 pF even 20 dB is missed at the wcs corners. The comparator's share is held by the receive path's psrr rows. The tone is 20 mV, and the ``.ac`` has 20 points a decade.
+     - Rows amp_psrr_ac and amp_psrr_tone; a 50 mV tone is not run.
+   * - A12
+     - The time budget did not add up.
+     - medium
+     - Measured on 2 cores (R9): the receive path configuration 335 to 361 s, the primitives 141 s; times of each bench in the closing note of part 5.
+     - CI's total, read at each review.
+   * - A13
+     - The kit's cap_cmim has no inductance, so the 50 and 70 pF arrays' self-resonance is seen nowhere.
+     - medium
+     - None yet. cmim_70p is one row of 13 units (803 µm by 62 µm), which LVS requires for the amplifier's 13 units.
+     - Open for the layout.
+   * - A14
+     - A 2:1:1 group of four units has no common centroid.
+     - medium
+     - pair_hvn_ea uses 16 units of 50 µm in the order ABCAABCAACBAACBA with end dummies; the generator refuses an order that is not symmetric.
+     - ``tests/test_mos_pair.py``.
+   * - A15
+     - VREG at 2.5 Vbe leaves less headroom at wcs_cold than the plan's 0.28 V.
+     - medium
+     - The supply bench prints VREG and its drop below VCC at every corner; no limit is set on it.
+     - Open.
+   * - A16
+     - IM3 near the default tolerances, and slow states during the compression sweep.
+     - low
+     - twotone runs at -35 dBm a tone, where IM3 rose 3.2 dB per dB and reltol 1e-4 moved OIP3 by 0.14 dB at -40 dBm; compress uses 50 pF blocks, and 20 ns segments moved OP1dB by 0.03 dB. Both agree with a cubic stand-in within 0.05 dB.
+     - ``tests/test_amp_stretch.py``.
+   * - A17
+     - LU.a is checked only in the kit's maximal deck, and a large pass device with an outer ring alone would break it.
+     - low
+     - pass_hvp_w900 has a bulk tie under each of its three rows inside its ntap ring. The own checks do not judge LU.a.
+     - Open: LU.a in the own checks.
+   * - A18
+     - RF halved could be planted on the schematic before the layout.
+     - low
+     - The fault feedback_halved_schematic writes RF at half its value and fails s21_1g/schematic; the layout's two faults stay on ``signoff/pending``.
+     - ``[[fault]]`` feedback_halved_schematic in ``signoff/receive_path.toml``.

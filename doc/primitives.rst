@@ -149,10 +149,111 @@ MOS current mirror
 
 The units stand in one row in a common-centroid order. The reference is one unit when N is even (BAB, BBABB) and two when N is odd (ABBA, BABBBBAB). The order is written into the subcircuit's title and as a text on layer 63/0 in the cell. The ports are REF (the diode-connected reference), OUT, S and, for nmos, VSS. Sources go to a 2 µm rail stacked up to TopMetal1 and labelled there, because a narrower rail labelled on Metal1 left the 1:10 sink 2 % low after extraction. An nmos mirror has a ptap row and a ptap guard ring on VSS. A pmos mirror has an ntap row and an ntap ring whose well covers the whole mirror, on S.
 
+Strapped MOS array
+------------------
+
+.. code-block:: python
+
+   from acaprim.layout.mos_array import mos_array
+
+   cell, circuit = mos_array(layout, "pass", flavour="sg13_hv", polarity="pmos", width=10.0, length=0.4, fingers=10,
+                             columns=3, rows=3, milliamps=10.0)
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limits
+   * - ``flavour``, ``polarity``
+     - as for the mirror
+     -
+   * - ``width``, ``length``
+     - one finger, in µm
+     - the mirror's limits
+   * - ``fingers``
+     - fingers of one unit
+     - 1 to 100
+   * - ``columns``, ``rows``
+     - units in a row, and rows
+     - 1 to 20 each, default 1
+   * - ``milliamps``
+     - DC current that the straps are sized for
+     - above 0 and at most 100 mA, and at most 0.18 mA for each finger
+
+A large device is drawn as rows of equal units, all in parallel. In each row the gates of a unit are joined by a poly bar above it and contacted over the source strips onto a Metal2 gate track. The drain strips rise past that track into a drain rail of Metal1 and Metal2, and the source strips drop into a source rail of the same kind below the row. The row's bulk tie runs under its source rail, so that no device is far from a tie in a tall array. The gate tracks end on a Metal3 trunk at the left, the source rails on a trunk of Metal3 and Metal4 beside the rows, and the drain rails on the same kind of trunk at the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - description
+   * - D
+     - drain trunk, labelled on Metal4
+   * - G
+     - gate trunk, labelled on Metal3
+   * - S
+     - source trunk, labelled on Metal4, and for pmos the n-well
+   * - VSS
+     - nmos only, the ptap ties and the ring
+
+The rails and trunks are sized from ``milliamps`` by the maximum DC currents of the SG13G2 process specification (section 2.15, 11 years at 105 °C). These are 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5 and 0.4 mA for each via. A rail carries its row's share at the trunk, and a trunk carries the whole current. Rails are at least 2 µm high and trunks at least 2 µm wide, and the generator stops if the Via2 cuts where a rail meets its trunk cannot carry the row's share. The PCells draw 0.16 µm source and drain strips, which the specification holds to 0.36 mA, and an inner strip feeds the fingers on both of its sides from one end. A ``milliamps`` above 0.18 mA times the number of fingers is therefore refused.
+
+An nmos array has ptap ties on VSS and a ptap guard ring. A pmos array has ntap ties on S and an ntap ring whose well covers the whole array, so the well is tied to the source.
+
+The regulator's pass device XMP is ``pass_hvp_w900``, 90 fingers of 10 µm in three rows of three units, sized for 10 mA. The amplifier's netlist writes it as 45 fingers of 20 µm, which the generator does not draw because a 20 µm finger is beyond its limit and would put 0.44 mA on a strip. Note that LVS merges parallel devices and ignores ``ng``, so the line ``XMP VREG PG VCC VCC sg13_hv_pmos w=900u l=0.4u ng=45`` matches the cell as it is. Write ``ng=90`` if you want the schematic to simulate the drawn fingers.
+
+Common-centroid MOS group
+-------------------------
+
+.. code-block:: python
+
+   from acaprim.layout.mos_pair import mos_pair
+
+   cell, circuit = mos_pair(layout, "ea", flavour="sg13_hv", polarity="nmos", width=10.0, length=0.45, fingers=5,
+                            units=(8, 4, 4))
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limits
+   * - ``flavour``, ``polarity``, ``width``, ``length``, ``fingers``
+     - one unit, as for the mirror
+     -
+   * - ``units``
+     - unit count of each device, in the order A, B, C, D
+     - 2 to 4 devices, each 1 or more, 64 units in all, at most one odd count
+   * - ``order``
+     - the unit order, for example ``"ABCAACBA"``
+     - each device's count, and symmetric about the centre
+   * - ``dummies``
+     - dummy units at each end, every terminal on S
+     - 0 or more, default 1
+
+Two to four devices that share a source and have their own gates and drains are built from equal units in one row. The default order gives each half of the row half of every device's units, spread evenly, and mirrors it into the other half, so every device's centroid is the row's centre. A device with an odd count takes the middle unit. Two odd counts cannot be placed about the centre, so you must double the counts. The order is written into the subcircuit's title and as a text on layer 63/0.
+
+Each unit's gates are joined above it and rise on Metal1 to their device's gate track, and its drains rise past the gate tracks to the device's drain track. The Metal2 tracks are 0.6 µm wide on a 0.9 µm pitch, the gates of A, B, C and D first and then their drains. The sources go down to a 2 µm rail stacked from Metal1 to Metal3 and labelled on Metal3 in the middle of the row. Ties and the guard ring are drawn as for the mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - description
+   * - DA, GA, DB, GB, ...
+     - drain and gate of each device, on its Metal2 track
+   * - S
+     - the common source, and for pmos the n-well
+   * - VSS
+     - nmos only, the ptap tie and the ring
+
+The regulator's error amplifier is ``pair_hvn_ea``, 50 µm units (five fingers of 10 µm at 0.45 µm) in the order ABCAABCAACBAACBA. A is XME1 (400 µm, drain NA, gate VREG), B is XME2 (200 µm, drain EO, gate VR) and C is XMTR (200 µm, drain NA, gate SO). The amplifier joins DA and DC at NA. LVS matches the amplifier's three lines as they are written, because parallel units merge and the shorted dummies are dropped.
+
 Guard ring
 ----------
 
-``guard_ring.ring(layout, cell, box, width=0.3, kind="ptap", filled=False)`` draws a closed tie ring around ``box`` (left, bottom, right, top in µm) into an existing cell: Activ and Metal1 on the same four sides, a contact row around the whole loop, and pSD for a ptap ring or NWell for an ntap ring (over the whole box when ``filled``). It returns the ring's outer edge and its four Metal1 sides, which you connect and label. The npn arrays and the mirrors are drawn inside such rings.
+``guard_ring.ring(layout, cell, box, width=0.3, kind="ptap", filled=False)`` draws a closed tie ring around ``box`` (left, bottom, right, top in µm) into an existing cell: Activ and Metal1 on the same four sides, a contact row around the whole loop, and pSD for a ptap ring or NWell for an ntap ring (over the whole box when ``filled``). It returns the ring's outer edge and its four Metal1 sides, which you connect and label. The npn arrays, the mirrors, the MOS arrays and the MOS groups are drawn inside such rings.
 
 ``guard_ring(layout, name, box_width, box_height, width, kind)`` is the standalone cell. Because the sign-off LVS refuses a cell without a device, the ring holds the kit's antenna diode (dantenna in a ptap ring, dpantenna in an ntap ring, port D). Its substrate or well side reaches the ring's port only through the ring, so LVS also shows that the ring is a tie.
 
@@ -230,6 +331,10 @@ The figures below come from ``signoff run signoff/primitives.toml`` on this mach
      - 50 kΩ, sixteen series 1 µm segments
      - the comparator's bias resistor
      - 50.02 kΩ extracted, 50.00 kΩ in the schematic, 0.045 %
+   * - ``rppd_15k4_w1``
+     - 15.4 kΩ, two series 1 µm segments
+     - the regulator's reference resistor RREF
+     - 15.401 kΩ extracted, 15.398 kΩ in the schematic, 0.011 %
    * - ``cmim_min``
      - one 2.4 µm unit
      - smallest legal array
@@ -243,9 +348,13 @@ The figures below come from ``signoff run signoff/primitives.toml`` on this mach
      - the matched threshold capacitor
      - 2.009 pF, 0.43 % above
    * - ``cmim_50p``
-     - 50 pF, 3 x 3 units
+     - 50 pF, 2 x 5 units
      - the regulator's decoupling
-     - 50.07 pF, 0.14 % above
+     - 50.06 pF, 0.12 % above
+   * - ``cmim_70p``
+     - 70 pF, 1 x 13 units
+     - Q2's collector decoupling CB2
+     - 70.08 pF, 0.11 % above
    * - ``mirror_lvn_min``
      - sg13_lv nmos, 0.15/0.13 µm, 1:1, no dummies
      - smallest legal mirror
@@ -266,6 +375,22 @@ The figures below come from ``signoff run signoff/primitives.toml`` on this mach
      - sg13_lv pmos, 4/1 µm x 8, 1:8, two dummies
      - a large mirror
      - 0.033 % at 160 µA
+   * - ``array_lvn_min``
+     - sg13_lv nmos, one 0.15/0.13 µm finger, 0.1 mA
+     - smallest legal array
+     - DRC and LVS, 116 µm²
+   * - ``pass_hvp_w900``
+     - sg13_hv pmos, 10/0.4 µm x 10, 3 x 3 units, 10 mA
+     - the regulator's pass device XMP
+     - DRC and LVS, 2060 µm²
+   * - ``pair_lvn_min``
+     - sg13_lv nmos, 0.15/0.13 µm, 2:2 units, no dummies
+     - smallest legal group
+     - DRC and LVS, 93 µm²
+   * - ``pair_hvn_ea``
+     - sg13_hv nmos, 10/0.45 µm x 5, 8:4:4 units
+     - the regulator's error amplifier XME1, XME2 and XMTR
+     - DRC and LVS, 2088 µm²
    * - ``ring_ptap_min``, ``ring_ntap_min``
      - 1.38 µm box, 0.3 µm wide
      - smallest legal rings
@@ -290,6 +415,8 @@ The figures below come from ``signoff run signoff/primitives.toml`` on this mach
      - TopMetal1, 4 µm wide, 500 µm long, 2 µm gap
      - a long line
      - isolation 72.7 dB (slow_cold)
+
+``cmim_70p`` is one row of thirteen units because the amplifier writes CB2 as thirteen 59.86 µm units, and LVS holds the merged area and perimeter each to 1 %. A grid of other units would match the area but not the perimeter. ``rppd_15k4_w1`` has the two 29.695 µm segments of the amplifier's RREF.
 
 The mirror bench forces the reference current into REF and holds OUT at REF's voltage. The sg13_lv mirrors run from the corner's 1.2 V supply and the sg13_hv mirrors from 2.5 V scaled by the same corner factor. The bench currents are given per µm of reference width in ``acaprim/sizes/mirror.py``.
 

@@ -134,7 +134,7 @@ def test_soa_reads_startup_cache(startup_run, netlist, header, cache, tmp_path):
     assert len(list(cache.glob("*/manifest.json"))) == 1
     code, output, figures = run_bench("soa", netlist, header, tmp_path, cache)
     assert code == 0, output
-    assert "read from the startup bench's cache" in output
+    assert "ramps read from the cache" in output
     check_figures("soa", figures)
     for device in ("XCORE.XMS", "XCORE.XQ1", "XCORE.XQ2"):
         assert re.search(rf"^\s+{re.escape(device)}\d*\s", output, re.M), f"{device} is not listed"
@@ -149,24 +149,63 @@ def test_soa_runs_the_ramps_without_a_cache(header, tmp_path):
     assert set(figures) == set(RANGES["soa"])
     code, again, second = run_bench("soa", DIVIDER, header, tmp_path / "second", cache)
     assert code == 0, again
-    assert "read from the startup bench's cache" in again
+    assert "ramps read from the cache" in again
     assert set(second) == set(figures)
     for name, values in figures.items():
         assert second[name] == pytest.approx(values, rel=1e-5)
+
+
+def test_two_benches_at_once_run_the_ramps_once(header, tmp_path):
+    # signoff starts startup and soa of a corner together; the second waits on the cache's lock and reads
+    cache = tmp_path / "cache"
+    environment = kit_environment() | {
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(DIVIDER), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+        "SIGNOFF_VDD": "2.5", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "1", "AMP_RAMP_CACHE": str(cache)}
+    runs = []
+    for index in range(2):
+        folder = tmp_path / f"run{index}"
+        folder.mkdir()
+        runs.append(subprocess.Popen([sys.executable, str(BENCHES / "soa.py")], cwd=ROOT, env=environment | {
+            "SIGNOFF_DIR": str(folder)}, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
+    outputs = [run.communicate()[0] for run in runs]
+    for run, output in zip(runs, outputs):
+        print(output[-600:])
+        assert run.returncode == 0, output
+    ran = [output for output in outputs if "so the ramps are run here" in output]
+    read = [output for output in outputs if "ramps read from the cache" in output]
+    print(f"{len(ran)} run ran the ramps, {len(read)} read them")
+    assert len(ran) == 1 and len(read) == 1
 
 
 def test_cache_follows_netlist_and_header(tmp_path):
     header, netlist, other = tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "o.spice"
     header.write_text(HEADER)
     netlist.write_text(FALLBACK.read_text())
-    other.write_text(FALLBACK.read_text() + "* changed\n")
+    other.write_text(FALLBACK.read_text() + ".param unused=1\n")
+    named = tmp_path / "named.spice"
+    named.write_text("* The cells of bench soa\n" + FALLBACK.read_text())
     first = benchkit.Setup(tmp_path, header, netlist, "tt", 2.5, "27")
     print(f"cache folders: {benchkit.cache_folder(first).name}")
     assert benchkit.cache_folder(first) == benchkit.cache_folder(benchkit.Setup(tmp_path, header, netlist, "x", 2.5, "27"))
     assert benchkit.cache_folder(first) != benchkit.cache_folder(benchkit.Setup(tmp_path, header, other, "tt", 2.5, "27"))
+    print("a comment naming the bench, as signoff writes it, leads to the same folder")
+    assert benchkit.cache_folder(first) == benchkit.cache_folder(benchkit.Setup(tmp_path, header, named, "tt", 2.5, "27"))
     hot = tmp_path / "hot.spice"
     hot.write_text(HEADER.replace(".temp 27", ".temp 85"))
     assert benchkit.cache_folder(first) != benchkit.cache_folder(benchkit.Setup(tmp_path, hot, netlist, "tt", 2.5, "27"))
+
+
+def test_cache_follows_the_ramp_deck(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text(HEADER)
+    netlist.write_text(FALLBACK.read_text())
+    setup = benchkit.Setup(tmp_path, header, netlist, "tt", 2.5, "27")
+    first = benchkit.cache_folder(setup)
+    moved = benchkit.Setup(tmp_path / "elsewhere", tmp_path / "h.spice", netlist, "tt", 2.5, "27")
+    assert benchkit.cache_folder(moved) == first
+    monkeypatch.setattr(benchkit, "GMIN_OPTION", ".options gmin=1e-11")
+    print("a change to the ramps' deck leads to another cache folder")
+    assert benchkit.cache_folder(setup) != first
 
 
 def test_incomplete_cache_is_not_read(tmp_path):

@@ -1,6 +1,7 @@
 """Shared parts of the amplifier's command benches"""
 
 import dataclasses
+import fcntl
 import hashlib
 import json
 import math
@@ -27,7 +28,7 @@ PORT_OHMS = 50.0
 BLOCK_FARADS = 1e-6
 
 # supply ramps: (name, ramp time, largest step, hold after the ramp)
-RAMPS = (("ramp_10ns", 10e-9, 5e-12, 2e-6), ("ramp_1ms", 1e-3, 10e-9, 2e-6))
+RAMPS = (("ramp_10ns", 10e-9, 20e-12, 2e-6), ("ramp_1ms", 1e-3, 100e-9, 2e-6))
 # The ramps' RF ports are blocked by 10 pF. The sp bench's 1 uF blocks charge through 50 ohm for about
 # 50 us and hold Q1 off meanwhile, so the end of a ramp would measure the blocks, not the amplifier.
 RAMP_BLOCK_FARADS = 10e-12
@@ -401,9 +402,15 @@ def ramp_vectors(found):
 def cache_folder(setup):
     """The ramps' cache for this netlist and header: a different netlist or corner never shares one."""
     digest = hashlib.sha256()
+    # signoff heads each bench's copy of the netlist with a comment naming the bench, so comments are left out
     for path in (setup.header, setup.netlist):
-        digest.update(path.read_bytes())
+        lines = [line.rstrip() for line in path.read_text(errors="replace").splitlines()]
+        digest.update("\n".join(line for line in lines if line and not line.lstrip().startswith("*")).encode())
         digest.update(b"\0")
+    # the ramp decks themselves, with the run's own paths left out so that startup and soa share one folder
+    placeholder = dataclasses.replace(setup, header=pathlib.Path("HEADER"), netlist=pathlib.Path("NETLIST"))
+    for ramp in RAMPS:
+        digest.update(ramp_deck(placeholder, ramp, ["VECTORS"]).encode())
     digest.update(repr((CACHE_VERSION, RAMPS, RAMP_BLOCK_FARADS)).encode())
     root = pathlib.Path(os.environ.get("AMP_RAMP_CACHE") or ROOT / CACHE)
     return root / digest.hexdigest()[:20]
@@ -476,3 +483,23 @@ def run_ramps(setup, found, ops):
     store_ramps(folder, ramps, {vector.lower(): float(value) for vector, value in ops.items()})
     print(f"ramps stored in {folder}", flush=True)
     return ramps, folder
+
+
+def shared_ramps(setup, found, ops, who):
+    """Both ramps from the cache, or run and stored here when it is absent or incomplete.
+
+    signoff runs startup and soa of one corner at once. The first to take the cache's lock runs the ramps and the
+    other waits and reads them, so the ramps run once a corner.
+    """
+    vectors = ramp_vectors(found)
+    folder = cache_folder(setup)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    with open(folder.with_name(folder.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        cached = load_ramps(folder, vectors)
+        if cached is not None:
+            print(f"{who}: ramps read from the cache {folder}", flush=True)
+            return cached[0]
+        print(f"{who}: no complete cache in {folder}, so the ramps are run here", flush=True)
+        ramps, _ = run_ramps(setup, found, {vector: ops[vector.lower()] for vector in vectors})
+        return ramps

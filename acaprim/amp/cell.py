@@ -34,5 +34,18 @@ def write(path, form=CHOSEN):
     return path
 
 
+def main(arguments):
+    # python3 -m acaprim.amp.cell [FORM] [--write PATH]
+    if "--write" in arguments:
+        index = arguments.index("--write")
+        if index + 1 >= len(arguments):
+            raise SystemExit("--write needs a path")
+        path = arguments[index + 1]
+        form = (arguments[:index] + arguments[index + 2:] or [CHOSEN])[0]
+        print(f"wideband_amp ({form}) written to {write(path, form)}")
+    else:
+        print(netlist(*arguments[:1]), end="")
+
+
 if __name__ == "__main__":
-    print(netlist(*sys.argv[1:2]), end="")
+    main(sys.argv[1:])

@@ -38,7 +38,8 @@ class Regulator(Reference):
     # pass device and its gate
     pass_width_um: float = 900.0
     pass_length_um: float = 0.4
-    pass_fingers: int = 45
+    # 10 um fingers, as the primitive pass_hvp_w900 draws them
+    pass_fingers: int = 90
     gate_pullup_ohm: float = 20e3
     follower_collector_ohm: float = 800.0
     # slow offset path

@@ -8,7 +8,10 @@ CMIM_ARRAYS = {
     "cmim_2p": dict(rows=2, columns=2, farads=2e-12),
     # the same with a ring of dummy units on VSS, for the matched pair
     "cmim_2p_ring": dict(rows=2, columns=2, farads=2e-12, dummies=True),
-    # The regulator's decoupling on VREG, in full. Its nine 60.8 um units take seconds in DRC, LVS and
-    # extraction, well inside the CI budget.
-    "cmim_50p": dict(rows=3, columns=3, farads=50e-12),
+    # The regulator's decoupling on VREG, in full. The amplifier writes it as ten 57.68 um units, and LVS holds
+    # the merged area and perimeter to 1 %, so the array is two rows of five.
+    "cmim_50p": dict(rows=2, columns=5, farads=50e-12),
+    # Q2's collector decoupling CB2. The amplifier writes it as thirteen 59.86 um units, and LVS holds
+    # the merged area and perimeter to 1 %, so the array is one row of thirteen.
+    "cmim_70p": dict(rows=1, columns=13, farads=70e-12),
 }

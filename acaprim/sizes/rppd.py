@@ -9,4 +9,6 @@ RPPD_ARRAYS = {
     "rppd_200r_w4_par": dict(width=4.0, segments=2, ohms=200.0, connection="parallel"),
     # the comparator's 50 kOhm bias resistor
     "rppd_50k_w1": dict(width=1.0, segments=16, ohms=50000.0),
+    # the regulator's reference resistor RREF, drawn as the amplifier writes it: two 1 um segments in series
+    "rppd_15k4_w1": dict(width=1.0, segments=2, ohms=15400.0),
 }

@@ -19,6 +19,10 @@ WIRE_OHM = 0.1
 # the substrate between die VSS and die VSSR, and the low value that shows the margin
 LINK_OHM = 100.0
 LOW_LINK_OHM = 10.0
+# The wells on VCC and the wiring couple die VCC to die VSS. Nothing in the schematic holds that capacitance, so the
+# bench adds the whole 0.3 pF that the layout is allowed, and shows the rejection without it as well.
+WELL_FARADS = 0.3e-12
+NO_WELL_FARADS = 1e-18
 AC_SWEEP = "dec 20 1k 1g"
 LOW, HIGH = 1e3, 1e9
 GAIN_AT = 1e9
@@ -71,6 +75,7 @@ def deck_lines(link_ohm=LINK_OHM):
             f"Lwire_vss VSS wire_vss {wire}", f"Rwire_vss wire_vss 0 {WIRE_OHM:g}",
             f"Lwire_vssr VSSR wire_vssr {wire}", f"Rwire_vssr wire_vssr 0 {WIRE_OHM:g}",
             f"Rlink VSS VSSR {link_ohm:g}",
+            f"Cwell VCC VSS {WELL_FARADS:g}",
             "* RF source and load on board ground",
             *benchkit.terminations()]
 
@@ -88,7 +93,9 @@ def main():
     control = [*benchkit.op_control([reference, collector]),
                f"ac {AC_SWEEP}", "wrdata psrr_ac.txt v(board_vcc) v(load)",
                f"alter rlink = {LOW_LINK_OHM:g}", f"ac {AC_SWEEP}", "wrdata psrr_ac_low.txt v(board_vcc) v(load)",
-               f"alter rlink = {LINK_OHM:g}", "alter @vboard[acmag] = 0", "alter @vsig[acmag] = 1",
+               f"alter rlink = {LINK_OHM:g}", f"alter cwell = {NO_WELL_FARADS:g}", f"ac {AC_SWEEP}",
+               "wrdata psrr_ac_nowell.txt v(board_vcc) v(load)", f"alter cwell = {WELL_FARADS:g}",
+               "alter @vboard[acmag] = 0", "alter @vsig[acmag] = 1",
                f"ac lin 1 {GAIN_AT:g} {GAIN_AT:g}", "wrdata psrr_s21.txt v(sig) v(load)",
                "set filetype=binary", "save v(board_vcc) v(load)",
                # the trapezoidal rule stopped at the tone's first picosecond (timestep too small at tt and wcs_cold)
@@ -101,11 +108,14 @@ def main():
 
     # find the least rejection over the band
     results = {}
-    for name, link in (("psrr_ac.txt", LINK_OHM), ("psrr_ac_low.txt", LOW_LINK_OHM)):
+    cases = (("psrr_ac.txt", LINK_OHM, "0.3 pF"), ("psrr_ac_low.txt", LOW_LINK_OHM, "0.3 pF"),
+             ("psrr_ac_nowell.txt", "nowell", "no"))
+    for name, key, well in cases:
         table = readers.read_wrdata(setup.folder / name)
-        results[link] = least_rejection(table.scale, table.vector("v(board_vcc)"), table.vector("v(load)"))
-        print(f"amp_psrr: {link:g} ohm link, least rejection {results[link][0]:.3f} dB at {results[link][1]:.4g} Hz",
-              flush=True)
+        results[key] = least_rejection(table.scale, table.vector("v(board_vcc)"), table.vector("v(load)"))
+        link = LINK_OHM if key == "nowell" else key
+        print(f"amp_psrr: {link:g} ohm link, {well} capacitance from VCC to VSS, least rejection "
+              f"{results[key][0]:.3f} dB at {results[key][1]:.4g} Hz", flush=True)
 
     # measure the tone
     raw = benchkit.read_raw(setup.folder / "psrr_tone.raw")

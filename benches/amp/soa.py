@@ -94,19 +94,6 @@ def short(path):
     return path.removeprefix("xdut.").upper()
 
 
-def ramps_of(setup, found, ops):
-    """Both ramps from the startup bench's cache, or from a run of this bench when the cache is absent or incomplete."""
-    vectors = benchkit.ramp_vectors(found)
-    folder = benchkit.cache_folder(setup)
-    cached = benchkit.load_ramps(folder, vectors)
-    if cached is not None:
-        print(f"soa: ramps read from the startup bench's cache {folder}", flush=True)
-        return cached[0]
-    print(f"soa: no complete cache in {folder}, so the ramps are run here", flush=True)
-    ramps, _ = benchkit.run_ramps(setup, found, {vector: ops[vector.lower()] for vector in vectors})
-    return ramps
-
-
 def node_values(values):
     """{node: value} from {v(node): value}."""
     return {name[2:-1]: value for name, value in values.items() if name.startswith("v(") and name.endswith(")")}
@@ -130,7 +117,7 @@ def main():
     bench.figure("ref_ratio", ratio)
     benchkit.check_reference(ops[reference], typical)
     quiescent = node_values(ops)
-    ramps = ramps_of(setup, found, ops)
+    ramps = benchkit.shared_ramps(setup, found, ops, "soa")
     sweeps = {name: (waveforms["time"], node_values(waveforms)) for name, waveforms in ramps.items()}
 
     # find each HBT's Vce, quiescent and over both ramps

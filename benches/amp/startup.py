@@ -88,7 +88,7 @@ def main():
     ops = benchkit.operating_point(setup, "startup_op", vectors)
     ops = {vector.lower(): value for vector, value in ops.items()}
     benchkit.check_reference(ops[reference], typical)
-    ramps, _ = benchkit.run_ramps(setup, found, ops)
+    ramps = benchkit.shared_ramps(setup, found, ops, "startup")
 
     # compare each ramp's end with the operating point
     watched = {"reference current": (reference, 1.0), "VREG": ("v(xdut.vreg)", 1.0), "supply current": ("i(vvcc)", -1.0)}

@@ -10,8 +10,10 @@ acaprim is a Python library that draws layout primitives for the IHP SG13G2 proc
 | common-centroid MOS mirror | `acaprim/layout/mos_mirror.py` | signed off |
 | guard ring | `acaprim/layout/guard_ring.py` | signed off |
 | shielded line | `acaprim/layout/shielded_line.py` | signed off |
+| single MOS array (the amplifier's pass device) | `acaprim/layout/mos_array.py` | signed off |
+| common-source matched group (the error amplifier) | `acaprim/layout/mos_pair.py` | signed off |
 
-The project's own layout checks (LU.b, wide-metal spacing, guard rings and shields) are in `acaprim/checks/`, and the figures of merit that the benches report (S-parameters, bandwidth, K, NF, intercept and compression points) are in `acaprim.rf`, described in `doc/rf.rst`. The shield isolation bench also solves the drawn cross-section with `acaprim.xsection` (`doc/xsection.rst`), because Magic cannot see coupling past a grounded line. The receive path (a 50 Ω shunt-feedback HBT amplifier and a StrongARM slicer) is listed in `signoff/receive_path.toml` without layouts, so that every row of its specification is printed as open. The amplifier's sizing, its netlist in two supply forms and its benches are in `acaprim/amp/` and `benches/amp/`, and the supply-form study in `study/supply_forms/`, described in `doc/amplifier.rst`. What is still open stands in `signoff/pending`, a row each with its reason.
+The project's own layout checks (LU.b, wide-metal spacing, guard rings and shields) are in `acaprim/checks/`, and the figures of merit that the benches report (S-parameters, bandwidth, K, NF, intercept and compression points) are in `acaprim.rf`, described in `doc/rf.rst`. The shield isolation bench also solves the drawn cross-section with `acaprim.xsection` (`doc/xsection.rst`), because Magic cannot see coupling past a grounded line. The receive path (a 50 Ω shunt-feedback HBT amplifier and a StrongARM slicer) is listed in `signoff/receive_path.toml`. The amplifier has no layout yet, so `signoff` holds its schematic, written by `make build` into `build/spice/wideband_amp.spice`, to every amplifier row at the five corners (the items `ROW/schematic`), and the rows themselves stay open until the layout exists. The amplifier's sizing, its netlist in two supply forms and its benches are in `acaprim/amp/` and `benches/amp/`, and the supply-form study in `study/supply_forms/`, described in `doc/amplifier.rst`. What is still open stands in `signoff/pending`, a row each with its reason.
 
 ## Set-up
 
@@ -22,7 +24,7 @@ make        # build every GDS and netlist into build/, run the unit tests, the o
 make test   # the unit tests
 ```
 
-`make build` alone writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/checks/CELL.json` for every cell in `acaprim/sizes/`. `make checks` runs the own layout checks on them, and `make signoff` runs `signoff run` on each configuration and prints `signoff/pending`.
+`make build` alone writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/checks/CELL.json` for every cell in `acaprim/sizes/`. It also writes the amplifier's netlist from the sizing code. `make checks` runs the own layout checks on them, and `make signoff` runs `signoff run` on each configuration and prints `signoff/pending`.
 
 ## Sign-off
 
