@@ -152,4 +152,4 @@ On 2 cores the configuration takes about 5.5 minutes, most of it in the two ramp
 
 .. include:: amplifier_signoff_table.rst
 
-Three rows are missed on the schematic. Every HBT stays within 1.4 V at the operating point (at most 1.27 V), but during power-up the pass device's follower reaches 1.46 V at wcs_cold on the 1 ms ramp while the rail is in dropout, and Q1 reaches 1.44 V at wcs_cold and 1.42 V at bcs_cold while VREG passes about 1.5 V with Q1 still off (design review D6 and D7). The amplifier-level rejection falls to 19.5 dB at 1 GHz at wcs_cold and 19.7 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 22.4 dB at wcs_cold without it, and the 0.97 GHz tone reads 20.0 dB at wcs_cold (design review A3 and V5). Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.
+Three rows are missed on the schematic. Every HBT stays within 1.4 V at the operating point (at most 1.27 V), but during power-up the pass device's follower reaches 1.46 V at wcs_cold on the 1 ms ramp while the rail is in dropout, and Q1 reaches 1.44 V at wcs_cold and 1.42 V at bcs_cold while VREG passes about 1.5 V with Q1 still off (design review D6 and D7). The amplifier-level rejection falls to 19.5 dB at 1 GHz at wcs_cold and 19.6 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 22.4 dB at wcs_cold without it, and the 0.97 GHz tone reads 20.0 dB at wcs_cold (design review A3 and V5). Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.

@@ -450,7 +450,7 @@ Before the amplifier's schematic entered ``signoff/receive_path.toml``, one revi
    * - A3
      - The rejection bench held no capacitance from die VCC to die VSS, although the layout may hold 0.3 pF, and that path alone gives about 29 dB at 0.97 GHz.
      - high
-     - Bench amp_psrr now holds 0.3 pF from die VCC to die VSS and prints the rejection without it beside. Both rejection rows then miss at wcs_cold: 19.50 dB at 1 GHz by ``.ac`` (22.40 dB without the capacitance) and 19.98 dB for the tone, as V5 found.
+     - Bench amp_psrr now holds 0.3 pF from die VCC to die VSS and prints the rejection without it beside. Both rejection rows then miss at wcs_cold: 19.52 dB at 1 GHz by ``.ac`` (22.42 dB without the capacitance) and 19.99 dB for the tone, as V5 found.
      - Rows amp_psrr_ac/schematic and amp_psrr_tone/schematic, on ``signoff/pending`` with their figures.
    * - A4
      - A fixed 100 Ω link from VSS to VSSR cannot be drawn: every ptap joins one p-well in the kit's LVS unless DigiSub splits it, and with no tie on VSSR the link is open.
@@ -460,7 +460,7 @@ Before the amplifier's schematic entered ``signoff/receive_path.toml``, one revi
    * - A5
      - Mismatch samples could all be equal, and they run at one corner only.
      - medium
-     - The 10 samples of supply_current load the kit's mismatch sections (signoff) and read 11.32 to 11.62 mA at tt, so mismatch acts; signoff refuses equal samples. Because signoff draws samples at the typical corner only, the project's row supply_current_corners holds the nominal current at every corner (9.04 to 14.14 mA). The slow path's trim range under mismatch is not printed.
+     - The 10 samples of supply_current load the kit's mismatch sections (signoff) and read 11.31 to 11.71 mA at tt, so mismatch acts; signoff refuses equal samples. Because signoff draws samples at the typical corner only, the project's row supply_current_corners holds the nominal current at every corner (9.04 to 14.17 mA). The slow path's trim range under mismatch is not printed.
      - Rows supply_current and supply_current_corners; the trim range stays open with V4.
    * - A6
      - A reference dead in the operating point would pass the startup rows, which compare the ramps' ends with the operating point.
@@ -485,7 +485,7 @@ Before the amplifier's schematic entered ``signoff/receive_path.toml``, one revi
    * - A10
      - A dead follower could pass the rejection rows.
      - medium
-     - amp_psrr prints Q2's collector current and the packaged S21 beside the rejection (3.94 mA and 11.97 dB at wcs_cold), but does not fail on them.
+     - amp_psrr prints Q2's collector current and the packaged S21 beside the rejection (3.95 mA and 11.96 dB at wcs_cold), but does not fail on them.
      - Open.
    * - A11
      - A 20 dB amplifier-level limit leaves nothing for the comparator, and the tone's amplitude was not stated.
@@ -495,7 +495,7 @@ Before the amplifier's schematic entered ``signoff/receive_path.toml``, one revi
    * - A12
      - The time budget did not add up.
      - medium
-     - Measured on 2 cores (R9): the receive path configuration 335 to 361 s, the primitives 141 s; times of each bench in the closing note of part 5.
+     - Measured on 2 cores (R9): the receive path configuration 322 to 361 s, the primitives 141 s; times of each bench in the closing note of part 5.
      - CI's total, read at each review.
    * - A13
      - The kit's cap_cmim has no inductance, so the 50 and 70 pF arrays' self-resonance is seen nowhere.

@@ -223,16 +223,19 @@ Common-centroid MOS group
      - one unit, as for the mirror
      -
    * - ``units``
-     - unit count of each device, in the order A, B, C, D
-     - 2 to 4 devices, each 1 or more, 64 units in all, at most one odd count
+     - unit count of each device, in the order A, B, C, D (E and F with a common gate)
+     - 2 to 4 devices (6 with a common gate), each 1 or more, 64 units in all, at most one odd count
    * - ``order``
      - the unit order, for example ``"ABCAACBA"``
      - each device's count, and symmetric about the centre
    * - ``dummies``
      - dummy units at each end, every terminal on S
      - 0 or more, default 1
+   * - ``gates``
+     - ``"own"`` (a gate port for each device) or ``"common"`` (one gate port G for all)
+     - default ``"own"``, which takes 2 to 4 devices, while ``"common"`` takes 2 to 6
 
-Two to four devices that share a source and have their own gates and drains are built from equal units in one row. The default order gives each half of the row half of every device's units, spread evenly, and mirrors it into the other half, so every device's centroid is the row's centre. A device with an odd count takes the middle unit. Two odd counts cannot be placed about the centre, so you must double the counts. The order is written into the subcircuit's title and as a text on layer 63/0.
+Two to four devices that share a source and have their own gates and drains are built from equal units in one row. With a common gate, up to six devices share one gate track, which suits a mirror with several outputs such as the regulator's PMOS units on P. The default order gives each half of the row half of every device's units, spread evenly, and mirrors it into the other half, so every device's centroid is the row's centre. A device with an odd count takes the middle unit. Two odd counts cannot be placed about the centre, so you must double the counts. The order is written into the subcircuit's title and as a text on layer 63/0.
 
 Each unit's gates are joined above it and rise on Metal1 to their device's gate track, and its drains rise past the gate tracks to the device's drain track. The Metal2 tracks are 0.6 µm wide on a 0.9 µm pitch, the gates of A, B, C and D first and then their drains. The sources go down to a 2 µm rail stacked from Metal1 to Metal3 and labelled on Metal3 in the middle of the row. Ties and the guard ring are drawn as for the mirror.
 
@@ -243,6 +246,8 @@ Each unit's gates are joined above it and rise on Metal1 to their device's gate 
      - description
    * - DA, GA, DB, GB, ...
      - drain and gate of each device, on its Metal2 track
+   * - G
+     - the common gate, on its Metal2 track, in place of GA, GB, ...
    * - S
      - the common source, and for pmos the n-well
    * - VSS

@@ -23,6 +23,10 @@ GOOD = dict(flavour="sg13_lv", polarity="nmos", width=1.0, length=0.5, fingers=2
 EXTRA = {
     "pair_test_hvp_given": dict(flavour="sg13_hv", polarity="pmos", width=1.0, length=0.4, fingers=3, units=(2, 4), order="BBAABB", dummies=2),
     "pair_test_lvn_four": dict(flavour="sg13_lv", polarity="nmos", width=0.5, length=0.13, fingers=2, units=(2, 2, 2, 1), dummies=1),
+    # common gates: the regulator's PMOS units on P in small, and the most devices
+    "pair_test_hvp_common": dict(flavour="sg13_hv", polarity="pmos", width=1.0, length=0.5, fingers=2, units=(2, 2, 4, 2, 2), gates="common"),
+    "pair_test_lvn_common6": dict(flavour="sg13_lv", polarity="nmos", width=0.5, length=0.13, fingers=1, units=(2, 2, 2, 1, 2, 2),
+                                  gates="common"),
 }
 CELLS = {**table.MOS_PAIRS, **EXTRA}
 
@@ -36,6 +40,7 @@ BAD = [
     ("order", "AAB"), ("order", "ABA "), ("order", "BAA"), ("order", "ABBA"), ("order", "ACA"), ("order", "aba"), ("order", ""),
     ("order", 5),
     ("dummies", -1), ("dummies", 0.5), ("dummies", "1"),
+    ("gates", "shared"), ("gates", None), ("gates", "Common"),
 ]
 
 
@@ -61,6 +66,20 @@ def test_legal_edges():
         assert len(circuit.lines) == sum(counts) + 2 * (GOOD | changes)["dummies"]
         names = [line.split()[0] for line in circuit.lines]
         assert len(set(names)) == len(names)
+
+
+def test_common_gate_limits():
+    """A common gate takes two to six devices and draws one gate port; own gates still stop at four."""
+    for units in ((2, 2, 2, 2, 2), (2, 2, 2, 2, 2, 2)):
+        circuit, _, counts, order = mos_pair.schematic("pair_test", **(GOOD | dict(units=units, gates="common")))
+        print(f"common gate {units}: {order}, ports {circuit.ports}")
+        assert circuit.ports == [f"D{letter}" for letter in mos_pair.LETTERS[:len(units)]] + ["G", "S", "VSS"]
+        assert all(line.split()[2] == "G" for line in circuit.lines if not line.startswith("XD"))
+    for units, gates in (((2, 2, 2, 2, 2, 2, 2), "common"), ((2,), "common"), ((2, 2, 2, 2, 2), "own")):
+        with pytest.raises(ParameterError) as raised:
+            mos_pair.schematic("pair_test", **(GOOD | dict(units=units, gates=gates)))
+        print(f"{gates} gates, {units}: {raised.value}")
+        assert raised.value.name == "units"
 
 
 def test_needs_kit_outside_klayout():
@@ -173,6 +192,8 @@ def units(cell, name):
             letter = "x"
         elif gate.startswith("G") and sources == {"S"} and drains == {"D" + gate[1:]}:
             letter = gate[1:]
+        elif gate == "G" and sources == {"S"} and len(drains) == 1 and min(drains).startswith("D"):
+            letter = min(drains)[1:]
         else:
             letter = "?"
         found.append((letter, place.disp.x, gate, drains, sources, activ.height(), [box.width() for box in gates]))

@@ -10,11 +10,14 @@ LONGEST_SEGMENT_UM = 40.0
 CMIM_LARGEST_UNIT_UM = 60.0
 
 
-def rppd(name, plus, minus, ohm, width_um, bulk="VSS"):
-    """Series rppd segments of one width that add up to ohm in the mean of the schematic and extracted views."""
+def rppd(name, plus, minus, ohm, width_um, bulk="VSS", least=1):
+    """Series rppd segments of one width, at least least of them, that add up to ohm in the mean of the schematic
+    and extracted views."""
     if not ohm > 0 or not width_um >= tech.RPPD_MIN_WIDTH_UM:
         raise ValueError(f"{name}: {ohm} ohm at w = {width_um} um cannot be drawn in rppd")
-    count = 1
+    if isinstance(least, bool) or not isinstance(least, int) or least < 1:
+        raise ValueError(f"{name}: {least!r} is no count of segments")
+    count = least
     while True:
         length = tech.rppd_segment_length(width_um, ohm / count)
         if length >= tech.RPPD_MIN_LENGTH_UM and length <= LONGEST_SEGMENT_UM:

@@ -117,7 +117,8 @@ def netlist(regulator=None):
 
     # The follower's sink is driven from VR, so the pass gate stays on its pull-up until the soft start
     # has brought VR above a threshold and the error amplifier can hold VREG at VR.
-    add([f"XMF PG VR FS VSS {FOLLOWER_NMOS}"])
+    # four 5 um fingers, as drawn, because two fingers cannot carry the sink's current on their strips
+    add(["XMF PG VR FS VSS sg13_hv_nmos w=20u l=0.5u ng=4"])
     add(parts.rppd("RFS", "FS", "VSS", r.follower_ohm, 1.0))
     add(["XMTS TS NB VSS VSS sg13_hv_nmos w=4u l=1u ng=1"])
 
@@ -131,10 +132,10 @@ def netlist(regulator=None):
     add(parts.rppd("RB", "VCC", "EO", r.load_ohm, 2.0))
 
     # slow offset path: an integrating OTA on the steering gate
-    add(["XMS1 SM VREG TS VSS sg13_hv_nmos w=8u l=4u ng=1",
-         "XMS2 SO VR TS VSS sg13_hv_nmos w=8u l=4u ng=1",
-         "XMS3 SM SM VCC VCC sg13_hv_pmos w=8u l=4u ng=1",
-         "XMS4 SO SM VCC VCC sg13_hv_pmos w=8u l=4u ng=1"])
+    add(["XMS1 SM VREG TS VSS sg13_hv_nmos w=8u l=4u ng=2",
+         "XMS2 SO VR TS VSS sg13_hv_nmos w=8u l=4u ng=2",
+         "XMS3 SM SM VCC VCC sg13_hv_pmos w=8u l=4u ng=2",
+         "XMS4 SO SM VCC VCC sg13_hv_pmos w=8u l=4u ng=2"])
     add(parts.cmim("CI", "SO", "VSS", r.integrator_farads))
 
     # pass device, its follower, and the pull-up that holds it off until the bias is up

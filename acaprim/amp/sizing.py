@@ -58,6 +58,8 @@ class Targets:
     cb2_farads: float = 70e-12
     cg_farads: float = 2e-12
     rg_ohm: float = 10e3
+    # RF is drawn in series segments, so that one segment fewer or one via short shows in S21
+    rf_segments: int = 2
     widths_um: dict = dataclasses.field(default_factory=lambda: {"RF": 4.0, "RL": 8.0, "RE1": 10.0, "RP": 4.0,
                                                                  "RC2": 8.0, "RG": 0.5, "RREF": 1.0})
     limits_file: pathlib.Path = LIMITS_FILE
@@ -78,7 +80,7 @@ class Resistor:
 
     def lines(self, plus, minus):
         if self.connection == "series":
-            return parts.rppd(self.name, plus, minus, self.asked_ohm, self.width_um)
+            return parts.rppd(self.name, plus, minus, self.asked_ohm, self.width_um, least=len(self.segments))
         return parts.rppd_parallel(self.name, plus, minus, self.asked_ohm, self.width_um, len(self.segments))
 
 
@@ -170,13 +172,13 @@ def segment_lengths(lines):
     return [float(re.search(r"\bl=([0-9.]+)u", line)[1]) for line in lines]
 
 
-def resistor(name, ohm, width_um):
-    """The fewest parallel segments no shorter than SHORTEST_SEGMENT_UM, or series segments when one is too long."""
+def resistor(name, ohm, width_um, series=1):
+    """The fewest parallel segments no shorter than SHORTEST_SEGMENT_UM, or at least series segments in series."""
     if not ohm > 0 or not math.isfinite(ohm):
         raise SizingError(f"{name} of {ohm} ohm cannot be drawn")
-    if tech.rppd_segment_length(width_um, ohm) >= SHORTEST_SEGMENT_UM:
+    if tech.rppd_segment_length(width_um, ohm / series) >= SHORTEST_SEGMENT_UM:
         try:
-            lines = parts.rppd(name, "A", "B", ohm, width_um)
+            lines = parts.rppd(name, "A", "B", ohm, width_um, least=series)
         except ValueError as error:
             raise SizingError(str(error)) from None
         return Resistor(name, ohm, width_um, segment_lengths(lines), "series")
@@ -416,7 +418,7 @@ def design(targets=None):
 
     # rppd segments, then the sink mirror
     widths = targets.widths_um
-    resistors = {name: resistor(name, value, widths[name])
+    resistors = {name: resistor(name, value, widths[name], targets.rf_segments if name == "RF" else 1)
                  for name, value in (("RF", rf), ("RL", rl), ("RE1", state["RE1"]), ("RP", state["RP"]))}
     resistors["RC2"] = resistor("RC2", 100.0, widths["RC2"])
     ratio = max(1, round(state["sink"] / targets.nbias_amps))

@@ -5,7 +5,10 @@ import klayout.db as db
 from .. import params, spice, tech
 from . import base, guard_ring, mos_mirror
 
-LETTERS = "ABCD"
+LETTERS = "ABCDEF"
+GATE_CHOICES = ("own", "common")
+# Own gates take two tracks a device and a common gate one track in all, so a common gate allows more devices.
+MOST_DEVICES = {"own": 4, "common": 6}
 MAX_UNITS = 64
 DUMMY = "x"
 
@@ -16,10 +19,12 @@ RAIL_UM = 2.0
 RAIL_TOP = "Metal3"
 
 
-def check_units(units):
+def check_units(units, gates="own"):
     """Unit counts of the devices A, B, ... in that order."""
-    if isinstance(units, (str, bytes)) or not hasattr(units, "__len__") or not 2 <= len(units) <= len(LETTERS):
-        raise params.ParameterError("units", units, f"must list the unit count of each of 2 to {len(LETTERS)} devices")
+    most = MOST_DEVICES[params.choice("gates", gates, GATE_CHOICES)]
+    if isinstance(units, (str, bytes)) or not hasattr(units, "__len__") or not 2 <= len(units) <= most:
+        raise params.ParameterError("units", units, f"must list the unit count of each of 2 to {most} devices "
+                                    f"with {gates} gates")
     counts = [params.integer("units", count, 1) for count in units]
     if sum(counts) > MAX_UNITS:
         raise params.ParameterError("units", units, f"must add up to at most {MAX_UNITS} units")
@@ -35,7 +40,7 @@ def centroid_order(units):
     Each half takes half of every device's units, placed by the fraction of its own count that they
     complete. A device with an odd count gives its last unit to the middle.
     """
-    counts = check_units(units)
+    counts = check_units(units, "common")
     keyed = [((index + 0.5) / (count // 2), letter_index, LETTERS[letter_index])
              for letter_index, count in enumerate(counts) for index in range(count // 2)]
     half = "".join(letter for _, _, letter in sorted(keyed))
@@ -56,34 +61,41 @@ def check_order(order, counts):
     return order
 
 
-def check(flavour, polarity, width, length, fingers, units, order, dummies):
+def check(flavour, polarity, width, length, fingers, units, order, dummies, gates="own"):
     # the mirror's device limits; its unit order is not used here
     device, _ = mos_mirror.check(flavour, polarity, width, length, fingers, 1, None, 0)
-    counts = check_units(units)
+    counts = check_units(units, gates)
     order = centroid_order(counts) if order is None else check_order(order, counts)
     params.integer("dummies", dummies, 0)
     return device, counts, order
 
 
-def ports(count, polarity):
-    names = [f"{terminal}{letter}" for letter in LETTERS[:count] for terminal in ("D", "G")]
+def ports(count, polarity, gates="own"):
+    if gates == "common":
+        names = [f"D{letter}" for letter in LETTERS[:count]] + ["G"]
+    else:
+        names = [f"{terminal}{letter}" for letter in LETTERS[:count] for terminal in ("D", "G")]
     return names + (["S", "VSS"] if polarity == "nmos" else ["S"])
 
 
-def schematic(name, flavour, polarity, width, length, fingers, units, order=None, dummies=1):
-    device, counts, order = check(flavour, polarity, width, length, fingers, units, order, dummies)
+def gate_net(letter, gates):
+    return "G" if gates == "common" else f"G{letter}"
+
+
+def schematic(name, flavour, polarity, width, length, fingers, units, order=None, dummies=1, gates="own"):
+    device, counts, order = check(flavour, polarity, width, length, fingers, units, order, dummies, gates)
     bulk = "VSS" if polarity == "nmos" else "S"
     size = f"w={spice.number(width * fingers)} l={spice.number(length)} ng={fingers}"
     ratio = ":".join(str(count) for count in counts)
     comment = (f"mos_pair {flavour} {polarity} w={width:g} l={length:g} fingers={fingers} units={ratio} "
-               f"order={order} dummies={dummies} bulk={bulk}")
-    circuit = spice.Subcircuit(name, ports(len(counts), polarity), comment=comment)
+               f"order={order} dummies={dummies} bulk={bulk}" + (" gates=common" if gates == "common" else ""))
+    circuit = spice.Subcircuit(name, ports(len(counts), polarity, gates), comment=comment)
 
     # units in row order, then the dummies
     seen = {letter: 0 for letter in LETTERS}
     for letter in order:
         seen[letter] += 1
-        circuit.add(f"XM{letter}{seen[letter]} D{letter} G{letter} S {bulk} {device['model']} {size}")
+        circuit.add(f"XM{letter}{seen[letter]} D{letter} {gate_net(letter, gates)} S {bulk} {device['model']} {size}")
     for index in range(1, 2 * dummies + 1):
         circuit.add(f"XD{index} S S S {bulk} {device['model']} {size}")
 
@@ -91,21 +103,23 @@ def schematic(name, flavour, polarity, width, length, fingers, units, order=None
     return circuit, device, counts, order
 
 
-def track_heights(gate_y, count):
-    """Metal2 tracks above the row: every device's gate, then every device's drain."""
+def track_heights(gate_y, count, gates="own"):
+    """Metal2 tracks above the row: every device's gate (one for a common gate), then every device's drain."""
     pitch = TRACK_UM + TRACK_SPACE_UM
-    return ([gate_y + index * pitch for index in range(count)],
-            [gate_y + (count + index) * pitch for index in range(count)])
+    gate_count = 1 if gates == "common" else count
+    return ([gate_y + index * pitch for index in range(gate_count)],
+            [gate_y + (gate_count + index) * pitch for index in range(count)])
 
 
 def ring_box(cell):
     return cell.dbbox().enlarged(mos_mirror.RING_MARGIN_UM, mos_mirror.RING_MARGIN_UM)
 
 
-def mos_pair(layout, name, flavour, polarity, width, length, fingers, units, order=None, dummies=1):
-    """Units of every device and end dummies in one row, each device's gates and drains on its own
-    Metal2 tracks above the row, every source on one rail below it."""
-    circuit, device, counts, order = schematic(name, flavour, polarity, width, length, fingers, units, order, dummies)
+def mos_pair(layout, name, flavour, polarity, width, length, fingers, units, order=None, dummies=1, gates="own"):
+    """Units of every device and end dummies in one row, each device's gates (or the common gate) and drains
+    on their own Metal2 tracks above the row, every source on one rail below it."""
+    circuit, device, counts, order = schematic(name, flavour, polarity, width, length, fingers, units, order, dummies, gates)
+    common = gates == "common"
     top = layout.create_cell(name)
     size = {"w": spice.number(width * fingers), "l": spice.number(length), "ng": fingers}
     variant = base.kit_cell(layout, device["pcell"], size)
@@ -129,14 +143,14 @@ def mos_pair(layout, name, flavour, polarity, width, length, fingers, units, ord
     # heights of the gate contacts, the tracks and the rail
     gate_y = mos_mirror._up(max(strip_top + tech.METAL_SPACE_UM["Metal1"] + pad / 2,
                                 activ.top + mos_mirror.CONT_POLY_TO_ACTIV_UM + mos_mirror.CONT_UM / 2))
-    gate_tracks, drain_tracks = track_heights(gate_y, len(counts))
+    gate_tracks, drain_tracks = track_heights(gate_y, len(counts), "common" if common else "own")
     rail_top = mos_mirror._down(strip_bottom - tech.METAL_SPACE_UM["Metal1"])
     rail_bottom = rail_top - RAIL_UM
     bars = []
 
     for x, letter in active:
         device_index = LETTERS.index(letter)
-        gate_track, drain_track = gate_tracks[device_index], drain_tracks[device_index]
+        gate_track, drain_track = gate_tracks[0 if common else device_index], drain_tracks[device_index]
 
         # join the unit's gates above the row and contact them over the source strips
         bar = db.DBox(x + min(gates[0].left, sources[0].center().x - mos_mirror.BAR_UM / 2), gate_y - mos_mirror.BAR_UM / 2,
@@ -223,8 +237,11 @@ def mos_pair(layout, name, flavour, polarity, width, length, fingers, units, ord
 
     # label the ports, and write the unit order as text for the reader
     for index, letter in enumerate(LETTERS[:len(counts)]):
-        base.label(layout, top, "Metal2", f"G{letter}", centre, gate_tracks[index])
+        if not common:
+            base.label(layout, top, "Metal2", f"G{letter}", centre, gate_tracks[index])
         base.label(layout, top, "Metal2", f"D{letter}", centre, drain_tracks[index])
+    if common:
+        base.label(layout, top, "Metal2", "G", centre, gate_tracks[0])
     base.label(layout, top, RAIL_TOP, "S", centre, (rail_bottom + rail_top) / 2)
     if polarity == "nmos":
         base.label(layout, top, "Metal1", "VSS", centre, tie_metal.center().y)

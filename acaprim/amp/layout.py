@@ -1,0 +1,359 @@
+"""Layout of the wideband amplifier core"""
+
+import json
+import math
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from acaprim import spice, tech  # noqa: E402
+from acaprim.amp import parts  # noqa: E402
+from acaprim.layout import base, cmim_array, guard_ring, route  # noqa: E402
+from acaprim.layout.mos_array import mos_array  # noqa: E402
+from acaprim.layout.mos_pair import mos_pair  # noqa: E402
+from acaprim.layout.npn_array import npn_array  # noqa: E402
+from acaprim.layout.rppd_array import rppd_array  # noqa: E402
+
+NAME = "wideband_core"
+GAP_UM = 8.0
+# Q1's collector and Q2's base meet on a Metal2 bridge across the two guard rings
+STACK_GAP_UM = 2.0
+# Metal2 tabs that bring a base or collector out of the emitter plate's shadow
+TAB_REACH_UM = 3.0
+TAB_WIDTH_UM = 3.0
+# Metal2 and Metal3 over an rppd head, reaching this far beyond it
+STRAP_REACH_UM = 1.5
+STRAP_MIN_UM = 1.0
+# the sink's output track is strapped on Metal3, 5 mA each way from the tap near the middle
+DRAIN_STRAP_UM = 2.5
+# Metal3 to TopMetal1 stack below a MIM array's top plate, clear of its Metal5 plate (M5.f)
+CAP_STACK_UM = 2.5
+CAP_STACK_SPACE_UM = 0.7
+CAP_TAB_OVERLAP_UM = 1.0
+RING_MARGIN_UM = 4.0
+RING_WIDTH_UM = 2.0
+PORT_PAD_UM = 4.0
+
+# Route widths (um) at 2 mA/um on Metal3 and Metal4 (process specification, 2.15), for the sizing's
+# worst corner: 5.6 mA in Q1, 5.2 mA in Q2, 1.8 mA of level shift and 7.0 mA in the sink.
+WIDTH = {"signal": 0.5, "shift": 1.2, "C1": 3.0, "E1": 3.0, "C2": 3.0, "CB2": 4.0, "OUT": 4.0, "VREG": 3.0, "VSS": 3.0, "sink": 4.0}
+
+
+def _value(line, key):
+    return float(re.search(rf"\b{key}=([0-9.eE+-]+)u", line).group(1))
+
+
+def plan(result):
+    """Every primitive's parameters and the core's netlist, as plain data.
+
+    The sizing needs SciPy, which KLayout's own Python lacks, so the plan is made under python3 and
+    handed to the layout as JSON.
+    """
+    from acaprim.amp import core
+    return {"devices": devices(result), "netlist": core.netlist(result)}
+
+
+def devices(result):
+    """The parameters of every primitive, from the sizing result."""
+    from acaprim.amp import sizing
+    targets = result.targets
+    resistors = dict(result.resistors)
+    resistors["RG"] = sizing.resistor("RG", targets.rg_ohm, targets.widths_um["RG"])
+    found = {"q1": dict(count=1, nx=targets.q1_nx), "q2": dict(count=1, nx=targets.q2_nx)}
+    for name, resistor in resistors.items():
+        lengths = resistor.segments
+        if len(set(lengths)) != 1:
+            raise ValueError(f"{name}: rppd_array draws equal segments only, not {lengths}")
+        found[name.lower()] = dict(width=resistor.width_um, segments=len(lengths), length=lengths[0], connection=resistor.connection)
+    for name, farads in (("cb2", targets.cb2_farads), ("cg", targets.cg_farads)):
+        lines = parts.cmim(name.upper(), "P", "M", farads)
+        found[name] = dict(count=len(lines), unit=_value(lines[0], "w"))
+    unit = sizing.SINK_UNIT
+    found["sink"] = dict(ratio=result.mirror_ratio, width=unit["width_um"] / unit["fingers"], length=unit["length_um"], fingers=unit["fingers"])
+    return found
+
+
+def schematic(text):
+    """The core's subcircuit as the amplifier simulates it, from the netlist text."""
+    body = text[text.index(".subckt"):].splitlines()
+    circuit = spice.Subcircuit(NAME, body[0].split()[2:], comment="wideband_core layout; devices as acaprim.amp.core writes them")
+    for line in body[1:]:
+        if line.startswith(".ends"):
+            break
+        circuit.add(line)
+    circuit.lists = {"guarded": [{"devices": "npn13G2", "ring": "ptap"}, {"devices": "nmos", "ring": "ptap"}]}
+    return circuit
+
+
+class Floor:
+    """Instances placed by their bounding boxes, optionally mirrored about the x axis."""
+
+    def __init__(self, layout, top):
+        self.layout, self.top = layout, top
+        self.instances = {}
+
+    def put(self, name, cell, left, bottom, mirror=False):
+        box = cell.dbbox()
+        if mirror:
+            trans = db.DTrans(db.DTrans.M0, db.DVector(left - box.left, bottom + box.top))
+        else:
+            trans = db.DTrans(db.DVector(left - box.left, bottom - box.bottom))
+        instance = self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.instances[name] = instance
+        return instance
+
+    def box(self, name):
+        return self.instances[name].dbbox()
+
+    def pin(self, name, label, layer):
+        return route.port(self.layout, self.instances[name], label, layer)
+
+    def metal(self, name, layer, x, y):
+        """The merged polygon's box of a child's metal under a point given in the top cell."""
+        instance = self.instances[name]
+        child = self.layout.cell(instance.cell_index)
+        region = db.Region(child.begin_shapes_rec(base.layer(self.layout, layer))).merged().transformed(instance.cplx_trans)
+        point = db.DPoint(x, y).to_itype(self.layout.dbu)
+        hits = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each() if polygon.bbox().contains(point)]
+        if not hits:
+            raise RuntimeError(f"{child.name}: no {layer} under ({x:g}, {y:g})")
+        return min(hits, key=lambda found: found.area())
+
+
+def _strap(layout, top, head, outward):
+    """Metal2 and Metal3 over an rppd head joint, reaching beyond it away from the body. Returns its box."""
+    left, right = head.left, head.right
+    if right - left < STRAP_MIN_UM:
+        middle = (left + right) / 2
+        left, right = base.snap(middle - STRAP_MIN_UM / 2), base.snap(middle + STRAP_MIN_UM / 2)
+    if outward > 0:
+        strap = db.DBox(left, head.bottom, right, head.top + STRAP_REACH_UM)
+    else:
+        strap = db.DBox(left, head.bottom - STRAP_REACH_UM, right, head.top)
+    inset = tech.VIA_ENCLOSURE_UM
+    base.via_array(layout, top, "Via1", head.left + inset, head.bottom + inset, head.right - inset, head.top - inset)
+    base.stack(layout, top, "Metal2", "Metal3", strap.left, strap.bottom, strap.right, strap.top)
+    return strap
+
+
+def core_layout(layout, result):
+    """Draw wideband_core from a sizing result or its plan; returns the cell and its subcircuit."""
+    design = result if isinstance(result, dict) else plan(result)
+    found = design["devices"]
+    circuit = schematic(design["netlist"])
+    top = layout.create_cell(NAME)
+    floor = Floor(layout, top)
+
+    # draw the primitives
+    cells = {
+        "q1": npn_array(layout, f"{NAME}_q1", **found["q1"])[0],
+        "q2": npn_array(layout, f"{NAME}_q2", **found["q2"])[0],
+    }
+    for name in ("rf", "rl", "re1", "rp", "rc2", "rg"):
+        cells[name] = rppd_array(layout, f"{NAME}_{name}", **found[name])[0]
+    # CB2 as a near-square grid and one row of the units left over
+    count, unit = found["cb2"]["count"], found["cb2"]["unit"]
+    columns = math.ceil(math.sqrt(count))
+    grids = {"cb2a": (count // columns, columns, unit), "cg": (1, found["cg"]["count"], found["cg"]["unit"])}
+    if count % columns:
+        grids["cb2b"] = (1, count % columns, unit)
+    for name, (rows, columns, side) in grids.items():
+        cells[name] = cmim_array.cmim_array(layout, f"{NAME}_{name}", rows=rows, columns=columns, unit=side)[0]
+    sink = found["sink"]
+    # a 1:N group with one reference unit is drawn 1:(N - 1) with one more output unit of its own when N is odd,
+    # because the group can centre one odd count only
+    paired = sink["ratio"] - sink["ratio"] % 2
+    unit_size = dict(flavour="sg13_lv", polarity="nmos", width=sink["width"], length=sink["length"], fingers=sink["fingers"])
+    cells["sink"] = mos_pair(layout, f"{NAME}_sink", units=(1, paired), **unit_size)[0]
+    if sink["ratio"] % 2:
+        cells["unit"] = mos_array(layout, f"{NAME}_sink_unit", milliamps=0.1, **unit_size)[0]
+
+    # place the sink row at the bottom
+    size = {name: cell.dbbox() for name, cell in cells.items()}
+    floor.put("sink", cells["sink"], 0, 0)
+    right = floor.box("sink").right
+    if "unit" in cells:
+        floor.put("unit", cells["unit"], right + GAP_UM, 0)
+        right = floor.box("unit").right
+    floor.put("rg", cells["rg"], right + GAP_UM, 0)
+    floor.put("cg", cells["cg"], floor.box("rg").right + GAP_UM, 0)
+
+    # stack RE1, Q1 and Q2 over the sink's middle, with RF and RP at the sides
+    centre = floor.box("sink").center().x
+    row = max(floor.box(name).top for name in ("sink", "rg")) + GAP_UM
+    floor.put("re1", cells["re1"], base.snap(centre - size["re1"].width() / 2), row, mirror=True)
+    row = floor.box("re1").top + GAP_UM
+    floor.put("q1", cells["q1"], base.snap(centre - size["q1"].width() / 2), row)
+    floor.put("q2", cells["q2"], base.snap(centre - size["q2"].width() / 2), floor.box("q1").top + STACK_GAP_UM)
+    floor.put("rf", cells["rf"], floor.box("q1").right + GAP_UM, base.snap(floor.box("q1").center().y), mirror=True)
+    floor.put("rp", cells["rp"], floor.box("q1").left - GAP_UM - size["rp"].width(), floor.box("q1").bottom, mirror=True)
+
+    # RL and RC2 above Q2, the MIM arrays on top
+    row = floor.box("q2").top + GAP_UM
+    floor.put("rc2", cells["rc2"], base.snap(centre - size["rc2"].width() / 2), row, mirror=True)
+    floor.put("rl", cells["rl"], floor.box("rc2").left - GAP_UM - size["rl"].width(), row)
+    row = max(floor.box("rc2").top, floor.box("rl").top) + GAP_UM + CAP_STACK_UM + CAP_STACK_SPACE_UM
+    floor.put("cb2a", cells["cb2a"], 0, row)
+    if "cb2b" in cells:
+        floor.put("cb2b", cells["cb2b"], floor.box("cb2a").right + GAP_UM, row)
+
+    # bring Q1's and Q2's bases and collectors out of their emitter plates on Metal2
+    pins = {}
+    q1, q2 = floor.pin("q1", "C", "Metal1"), floor.pin("q2", "B", "Metal1")
+    collector = floor.metal("q1", "Metal2", q1.x, q1.y)
+    base_plate = floor.metal("q2", "Metal2", q2.x, q2.y)
+    bridge = db.DBox(max(collector.left, base_plate.left), collector.bottom, min(collector.right, base_plate.right), base_plate.top)
+    base.box(layout, top, "Metal2", bridge.left, bridge.bottom, bridge.right, bridge.top)
+    middle = (floor.box("q1").top + floor.box("q2").bottom) / 2
+    pins["C1"] = route.Pin("Metal2", base.snap(bridge.center().x), base.snap(middle), "C1 bridge")
+    for name, label, sign, net in (("q1", "B", -1, "IN"), ("q2", "C", 1, "C2")):
+        point = floor.pin(name, label, "Metal1")
+        plate = floor.metal(name, "Metal2", point.x, point.y)
+        ring = floor.box(name)
+        edge = ring.bottom - TAB_REACH_UM if sign < 0 else ring.top + TAB_REACH_UM
+        tab = db.DBox(plate.center().x - TAB_WIDTH_UM / 2, min(edge, plate.top), plate.center().x + TAB_WIDTH_UM / 2, max(edge, plate.bottom))
+        base.box(layout, top, "Metal2", base.snap(tab.left), base.snap(tab.bottom), base.snap(tab.right), base.snap(tab.top))
+        pins[net] = route.Pin("Metal2", base.snap(tab.center().x), base.snap(edge - sign * TAB_REACH_UM / 3), f"{name}.{label} tab")
+
+    # strap every rppd head that a route lands on
+    for name in ("rf", "rl", "re1", "rp", "rc2", "rg"):
+        for label in ("A", "B"):
+            point = floor.pin(name, label, "Metal1")
+            head = floor.metal(name, "Metal1", point.x, point.y)
+            body = floor.box(name).center().y
+            strap = _strap(layout, top, head, 1 if head.center().y > body else -1)
+            pins[f"{name}.{label}"] = route.Pin("Metal3", base.snap(strap.center().x), base.snap(strap.center().y), f"{name}.{label}")
+
+    # strap the sink's output track on Metal3
+    point = floor.pin("sink", "DB", "Metal2")
+    track = floor.metal("sink", "Metal2", point.x, point.y)
+    inset = tech.VIA_ENCLOSURE_UM
+    base.via_array(layout, top, "Via2", track.left + inset, track.bottom + inset, track.right - inset, track.top - inset)
+    base.box(layout, top, "Metal3", track.left, track.bottom, track.right, track.bottom + DRAIN_STRAP_UM)
+    pins["sink.DB"] = route.Pin("Metal3", base.snap(track.center().x), base.snap(track.bottom + DRAIN_STRAP_UM / 2), "sink.DB strap")
+
+    # take each MIM array's top plate down to Metal3 below its lowest row, at the column nearest the active part
+    for name in ("cb2a", "cb2b", "cg"):
+        if name not in floor.instances:
+            continue
+        plus = floor.pin(name, "PLUS", "TopMetal1")
+        minus = floor.pin(name, "MINUS", "Metal5")
+        plate = floor.metal(name, "Metal5", minus.x, minus.y)
+        _, columns, side = grids[name]
+        pitch = cmim_array.grid(side + cmim_array.GAP_UM)
+        column = min(range(columns), key=lambda index: abs(plus.x + index * pitch - centre))
+        x = plus.x + column * pitch
+        plates = floor.metal(name, "TopMetal1", x, plus.y)
+        half = CAP_STACK_UM / 2
+        if name == "cg":
+            stack = db.DBox(x - half, plate.top + CAP_STACK_SPACE_UM, x + half, plate.top + CAP_STACK_SPACE_UM + CAP_STACK_UM)
+            base.box(layout, top, "TopMetal1", stack.left, plates.top - CAP_TAB_OVERLAP_UM, stack.right, stack.top)
+        else:
+            stack = db.DBox(x - half, plate.bottom - CAP_STACK_SPACE_UM - CAP_STACK_UM, x + half, plate.bottom - CAP_STACK_SPACE_UM)
+            base.box(layout, top, "TopMetal1", stack.left, stack.bottom, stack.right, plates.bottom + CAP_TAB_OVERLAP_UM)
+        base.stack(layout, top, "Metal3", "TopMetal1", stack.left, stack.bottom, stack.right, stack.top)
+        pins[f"{name}.PLUS"] = route.Pin("Metal3", base.snap(stack.center().x), base.snap(stack.center().y), f"{name}.PLUS")
+        pins[f"{name}.MINUS"] = minus
+
+    # ptap ring around the whole core on VSS
+    hull = db.DBox()
+    for instance in floor.instances.values():
+        hull += instance.dbbox()
+    hull = hull.enlarged(RING_MARGIN_UM, RING_MARGIN_UM)
+    inside = tuple(base.snap(value) for value in (hull.left, hull.bottom, hull.right, hull.top))
+    guard_ring.ring(layout, top, inside, RING_WIDTH_UM, "ptap")
+
+    # port pads on Metal4 inside the ring; the ring's Metal1 is too narrow for the core's ground current
+    pad = PORT_PAD_UM / 2
+    edge = inside[0] + pad + 1.0
+    ports = {
+        "IN": (edge, pins["IN"].y),
+        "VREG": (edge, base.snap(floor.box("rl").center().y)),
+        "VSS": (edge, base.snap(floor.box("re1").center().y)),
+        "NBIAS": (edge, base.snap(floor.box("sink").center().y)),
+        "OUT": (base.snap(floor.box("rf").right + GAP_UM), base.snap(floor.box("rf").center().y)),
+    }
+    for name, (x, y) in ports.items():
+        base.box(layout, top, "Metal4", x - pad, y - pad, x + pad, y + pad)
+        base.label(layout, top, "Metal4", name, x, y)
+        pins[f"port.{name}"] = route.Pin("Metal4", x, y, f"port {name}")
+
+    def ring_pin(x, y):
+        """The point of the ring's Metal1 nearest to (x, y)."""
+        middle = RING_WIDTH_UM / 2
+        choices = [(x, inside[1] - middle), (x, inside[3] + middle), (inside[0] - middle, y), (inside[2] + middle, y)]
+        spot = min(choices, key=lambda point: abs(point[0] - x) + abs(point[1] - y))
+        spot = (min(max(spot[0], inside[0] - middle), inside[2] + middle), min(max(spot[1], inside[1] - middle), inside[3] + middle))
+        return route.Pin("Metal1", base.snap(spot[0]), base.snap(spot[1]), "core ring")
+
+    # route the nets, the bandwidth-setting ones first
+    pin = floor.pin
+    q1e, q2e = pin("q1", "E", "Metal5"), pin("q2", "E", "Metal5")
+    Net = route.Net
+    nets = [
+        Net("C1", [pins["rl.B"], pins["C1"]], WIDTH["C1"]),
+        Net("IN", [pins["IN"], pins["rf.B"], pins["rp.B"]], WIDTH["shift"]),
+        Net("OUT", [q2e, pins["sink.DB"]], WIDTH["OUT"]),
+        Net("OUT", [q2e, pins["rf.A"]], WIDTH["shift"]),
+        Net("E1", [q1e, pins["re1.A"]], WIDTH["E1"]),
+        Net("C2", [pins["C2"], pins["rc2.B"]], WIDTH["C2"]),
+        Net("C2", [pins["C2"]] + [pins[f"{name}.PLUS"] for name in ("cb2a", "cb2b") if f"{name}.PLUS" in pins], WIDTH["CB2"]),
+        Net("VREG", [pins["port.VREG"], pins["rl.A"]], WIDTH["VREG"]),
+        Net("VREG", [pins["port.VREG"], pins["rc2.A"]], WIDTH["VREG"]),
+        Net("VREG", [pins["port.VREG"], pins["rp.A"]], WIDTH["shift"]),
+        Net("IN", [pins["port.IN"], pins["IN"]], WIDTH["signal"]),
+        Net("OUT", [pins["port.OUT"], pins["rf.A"]], WIDTH["signal"]),
+        Net("VSS", [pins["re1.B"], pins["port.VSS"]], WIDTH["VSS"]),
+        Net("VSS", [pin("sink", "S", "Metal3"), pins["port.VSS"]], WIDTH["sink"]),
+        Net("VSS", [ring_pin(*ports["VSS"]), pins["port.VSS"]], 1.0),
+        Net("NBIAS", [pin("sink", "DA", "Metal2"), pin("sink", "GA", "Metal2"), pins["rg.A"], pins["port.NBIAS"]], WIDTH["signal"]),
+        Net("NG", [pin("sink", "GB", "Metal2"), pins["rg.B"], pins["cg.PLUS"]], WIDTH["signal"]),
+    ]
+    if "unit" in floor.instances:
+        nets += [
+            Net("OUT", [pin("unit", "D", "Metal4"), pins["sink.DB"]], WIDTH["signal"]),
+            Net("NG", [pin("unit", "G", "Metal3"), pin("sink", "GB", "Metal2")], WIDTH["signal"]),
+            Net("VSS", [pin("unit", "S", "Metal4"), pin("sink", "S", "Metal3")], WIDTH["signal"]),
+        ]
+    ground = [pin(name, "VSS", "Metal1") for name in ("q1", "q2", "rf", "rl", "re1", "rp", "rc2", "rg", "sink", "unit") if name in floor.instances]
+    ground += [pins[f"{name}.MINUS"] for name in ("cb2a", "cb2b", "cg") if f"{name}.MINUS" in pins]
+    for ground_pin in ground:
+        nets.append(Net("VSS", [ground_pin, ring_pin(ground_pin.x, ground_pin.y)], 1.0))
+    area = (inside[0], inside[1], inside[2], inside[3])
+    route.route(layout, top, nets, area)
+    return top, circuit
+
+
+def write(folder, design):
+    """Build the core into folder/gds, folder/spice and folder/checks, as acaprim/build.py does for a primitive."""
+    folder = pathlib.Path(folder)
+    folders = {kind: folder / kind for kind in ("gds", "spice", "checks")}
+    for path in folders.values():
+        path.mkdir(parents=True, exist_ok=True)
+    layout = base.new_layout()
+    cell, circuit = core_layout(layout, design)
+    layout.write(str(folders["gds"] / f"{NAME}.gds"))
+    (folders["spice"] / f"{NAME}.spice").write_text(circuit.text())
+    (folders["checks"] / f"{NAME}.json").write_text(json.dumps(circuit.lists, indent=1) + "\n")
+    box = cell.dbbox()
+    print(f"{NAME}: {box.width():.2f} x {box.height():.2f} um written to {folder}", flush=True)
+    return cell, circuit
+
+
+if __name__ == "__main__":
+    given = globals()
+    if isinstance(given.get("design"), str):
+        # klayout -zz -rd design=PLAN.json -rd out=FOLDER -r acaprim/amp/layout.py
+        write(given.get("out") or ROOT / "build", json.loads(pathlib.Path(given["design"]).read_text()))
+    else:
+        # python3 -m acaprim.amp.layout PLAN.json
+        from acaprim.amp import sizing
+        if len(sys.argv) != 2:
+            raise SystemExit("usage: python3 -m acaprim.amp.layout PLAN.json")
+        pathlib.Path(sys.argv[1]).write_text(json.dumps(plan(sizing.size()), indent=1) + "\n")
+        print(f"plan of {NAME} written to {sys.argv[1]}")

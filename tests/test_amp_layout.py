@@ -1,0 +1,197 @@
+"""Router cases and the amplifier core's layout read back"""
+
+import json
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from acaprim import tech
+from acaprim.amp import layout as amp_layout
+from acaprim.amp import sizing
+from acaprim.checks import check_file
+from acaprim.layout import route
+from conftest import ROOT, kit_environment
+from readback import Readback
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import amp_layout_router as cases  # noqa: E402
+
+PORTS = ["IN", "OUT", "VREG", "VSS", "NBIAS"]
+
+
+def routed(case, folder):
+    """Route a case, write it and read it back with every metal traced."""
+    layout, top, nets, obstacle, area = case()
+    router = route.route(layout, top, nets, area)
+    path = folder / f"{top.name}.gds"
+    layout.write(str(path))
+    return router, nets, obstacle, Readback(path)
+
+
+def drawn(router, net, layers=("Metal2", "Metal3", "Metal4")):
+    region = db.Region()
+    for name, *box in router.drawn[net]:
+        if name in layers:
+            region.insert(db.DBox(*box).to_itype(tech.DBU_UM))
+    return region.merged()
+
+
+def point(pin):
+    return db.DPoint(pin.x, pin.y)
+
+
+# router
+
+def test_detour(tmp_path):
+    print("one net around a wall on Metal2 to Metal4")
+    router, nets, wall, back = routed(cases.detour, tmp_path)
+    first, second = nets[0].pins
+    print(f"  pins on nets {back.net('Metal1', point(first))} and {back.net('Metal1', point(second))}")
+    assert back.net("Metal1", point(first)) == back.net("Metal1", point(second)) is not None
+    wire = drawn(router, "A")
+    wall_region = db.Region(wall.to_itype(tech.DBU_UM))
+    gap = wire.separation_check(wall_region, round(route.SPACE_UM / tech.DBU_UM))
+    print(f"  {wire.count()} wire polygons, {gap.count()} closer than {route.SPACE_UM} um to the wall")
+    assert (wire & wall_region).is_empty() and gap.count() == 0
+    assert wire.bbox().top * tech.DBU_UM > wall.top
+
+
+def test_crossing_nets(tmp_path):
+    print("two nets whose straight paths cross")
+    router, nets, _, back = routed(cases.crossing, tmp_path)
+    found = {net.name: {back.net("Metal1", point(pin)) for pin in net.pins} for net in nets}
+    print(f"  nets read back: {found}")
+    assert len(found["A"]) == 1 and len(found["B"]) == 1 and found["A"] != found["B"]
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        first, second = drawn(router, "A", (layer,)), drawn(router, "B", (layer,))
+        gap = first.separation_check(second, round(route.SPACE_UM / tech.DBU_UM))
+        print(f"  {layer}: {gap.count()} places closer than {route.SPACE_UM} um")
+        assert (first & second).is_empty() and gap.count() == 0
+
+
+def test_widest_cuts_in_a_wide_net(tmp_path):
+    print("a 1 um net takes more than one cut at each via")
+    router, _, _, _ = routed(cases.detour, tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "detour.gds"))
+    cuts = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.LAYERS["Via3"])))
+    boxes = [box for name, *box in router.drawn["A"] if name == "Via3"]
+    print(f"  {cuts.count()} Via3 cuts in {len(boxes)} vias")
+    assert boxes and cuts.count() >= 4 * len(boxes)
+    for name in ("Via1", "Via2", "Via3"):
+        cuts = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+        close = cuts.space_check(round(tech.VIAS[name]["space"] / tech.DBU_UM))
+        print(f"  {name}: {cuts.count()} cuts, {close.count()} pairs closer than {tech.VIAS[name]['space']} um")
+        assert close.count() == 0
+
+
+def test_buried_pin_fails(tmp_path):
+    print("a pin covered by another net's Metal2")
+    with pytest.raises(route.RouteError, match="cannot be reached") as raised:
+        routed(cases.buried, tmp_path)
+    print(f"  {raised.value}")
+
+
+def test_walled_pin_fails(tmp_path):
+    print("a pin inside a closed wall on both routing layers")
+    with pytest.raises(route.RouteError, match="no free path") as raised:
+        routed(cases.walled, tmp_path)
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("width, good", [(0.5, True), (0.49, False), (0.505, False)])
+def test_width_limit(width, good):
+    print(f"net width {width} um")
+    layout, top, nets, _, area = cases.crossing()
+    nets[0].width = width
+    if good:
+        route.route(layout, top, nets[:1], area)
+        return
+    with pytest.raises(route.RouteError, match="width") as raised:
+        route.route(layout, top, nets[:1], area)
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("pin", [route.Pin("Metal1", 10.0, 10.0, "off the pads"), route.Pin("GatPoly", 1.0, 1.0, "poly"),
+                                 route.Pin("TopMetal2", 1.0, 1.0, "top metal")])
+def test_garbled_pin_fails(pin):
+    print(f"pin {pin}")
+    layout, top, nets, _, area = cases.crossing()
+    nets[0].pins[1] = pin
+    with pytest.raises(route.RouteError) as raised:
+        route.route(layout, top, nets[:1], area)
+    print(f"  {raised.value}")
+
+
+def test_single_pin_fails():
+    layout, top, nets, _, area = cases.crossing()
+    with pytest.raises(route.RouteError, match="two pins"):
+        route.route(layout, top, [route.Net("A", nets[0].pins[:1])], area)
+
+
+# the core
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("core")
+    design = amp_layout.plan(sizing.size())
+    plan = folder / "plan.json"
+    plan.write_text(json.dumps(design))
+    print(f"building wideband_core into {folder}")
+    done = subprocess.run(["klayout", "-zz", "-rd", f"design={plan}", "-rd", f"out={folder}", "-r", str(ROOT / "acaprim/amp/layout.py")],
+                          env=kit_environment(), capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"core build failed:\n{done.stdout}\n{done.stderr}")
+    return folder, design
+
+
+def test_core_ports(core):
+    folder, _ = core
+    back = Readback(folder / "gds" / "wideband_core.gds")
+    labels = {text: (metal, position) for text, metal, position in back.labels()}
+    print(f"labels: {sorted(labels)}")
+    assert sorted(labels) == sorted(PORTS)
+    for text, (metal, position) in labels.items():
+        assert back.on_metal(metal, position), f"{text} is not on {metal}"
+        assert back.net(metal, position) == text
+    spice = (folder / "spice" / "wideband_core.spice").read_text()
+    assert f".subckt wideband_core {' '.join(['IN', 'OUT', 'VREG', 'VSS', 'NBIAS'])}" in spice
+
+
+def test_core_devices(core):
+    folder, design = core
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / "wideband_core.gds"))
+    counts = {}
+    for instance in layout.top_cell().each_inst():
+        child = layout.cell(instance.cell_index)
+        for found in child.each_inst():
+            kind = layout.cell(found.cell_index).basic_name()
+            counts[kind] = counts.get(kind, 0) + found.size()
+    found = design["devices"]
+    rppd = sum(item["segments"] + 2 for name, item in found.items() if name in ("rf", "rl", "re1", "rp", "rc2", "rg"))
+    expected = {"npn13G2": 6, "rppd": rppd, "cmim": found["cb2"]["count"] + found["cg"]["count"], "nmos": found["sink"]["ratio"] + 1 + 2}
+    print(f"devices drawn {counts}, expected {expected}")
+    for kind, count in expected.items():
+        assert counts.get(kind) == count
+    lines = [line for line in (folder / "spice" / "wideband_core.spice").read_text().splitlines() if line.startswith("X")]
+    assert lines == [line for line in design["netlist"].splitlines() if line.startswith("X")]
+
+
+def test_core_own_checks(core):
+    folder, _ = core
+    print("own checks on wideband_core (LU.b takes about a minute and a half)")
+    cell, results = check_file(folder / "gds" / "wideband_core.gds", folder / "checks")
+    failed = [result for result in results if not result.passed]
+    for result in results:
+        print(f"  {result.line(cell.name)}")
+    assert results and not failed
+
+
+def test_core_plan_needs_netlist():
+    print("a plan without its netlist")
+    design = {"devices": {}}
+    with pytest.raises(KeyError):
+        amp_layout.core_layout(db.Layout(), design)
