@@ -1,6 +1,6 @@
 .. Written by doc/signoff_table.py from signoff's values.csv; do not edit.
 
-.. list-table:: Amplifier rows on the schematic, signoff run signoff/receive_path.toml on commit 3e51cdd, 361 s on 2 cores
+.. list-table:: Amplifier rows on the schematic, signoff run signoff/receive_path.toml on commit 9cf93eb, 323 s on 2 cores
    :header-rows: 1
 
    * - row
@@ -13,48 +13,48 @@
    * - s21_1g
      - ≥ 12 dB
      - 13.89
-     - 14.34
-     - 12.98
-     - 14.34
-     - 13.06
+     - 14.33
+     - 12.94
+     - 14.38
+     - 13.07
    * - bandwidth
      - ≥ 10 GHz
-     - 25.31
-     - 21.46
-     - 18.94
-     - 33.95
-     - 29.29
+     - 25.47
+     - 21.63
+     - 19.11
+     - 34.04
+     - 29.45
    * - s21_crosscheck
      - ≤ 0.1 dB
-     - 1.915e-06
-     - 1.206e-06
-     - 2.12e-06
-     - 8.956e-07
-     - 1.238e-06
+     - 1.126e-06
+     - 1.285e-06
+     - 2.549e-06
+     - 1.005e-06
+     - 1.086e-06
    * - nf_5g
      - ≤ 5 dB
      - 3.912
-     - 3.71
-     - 4.897
-     - 3.132
-     - 4.283
+     - 3.712
+     - 4.907
+     - 3.124
+     - 4.28
    * - k_min
      - ≥ 1
-     - 1.159
+     - 1.16
      - 1.239
-     - 1.308
-     - 1.04
-     - 1.112
+     - 1.31
+     - 1.039
+     - 1.111
    * - det_max
      - ≤ 1
-     - 0.2059
-     - 0.2167
-     - 0.2897
-     - 0.2496
-     - 0.2087
+     - 0.2107
+     - 0.2207
+     - 0.2923
+     - 0.2475
+     - 0.2093
    * - supply_current
      - ≤ 20 mA
-     - 11.62 (worst of 10)
+     - 11.71 (worst of 10)
      - not run
      - not run
      - not run
@@ -62,31 +62,31 @@
    * - hbt_vce
      - ≤ 1.4 V
      - 1.352
-     - **1.456**
-     - 1.271
-     - **1.416**
-     - 1.247
+     - **1.455**
+     - 1.272
+     - **1.414**
+     - 1.246
    * - lv_terminal
      - ≤ 1.32 V
      - 0.465
      - 0.5103
-     - 0.4604
-     - 0.4955
-     - 0.4199
+     - 0.46
+     - 0.4938
+     - 0.4195
    * - hbt_current
      - ≤ 3 mA
      - 1.056
-     - 0.9859
-     - 0.8737
-     - 1.265
-     - 1.11
+     - 0.9865
+     - 0.8751
+     - 1.262
+     - 1.109
    * - rppd_density
      - ≤ 1.2 mA/um
-     - 0.5573
-     - 0.5767
-     - 0.4369
-     - 0.708
-     - 0.5549
+     - 0.5575
+     - 0.576
+     - 0.4375
+     - 0.7123
+     - 0.5547
    * - reference_alive
      - ≥ 0.5
      - 0.997
@@ -97,56 +97,56 @@
    * - startup_state
      - ≥ 0.98 and ≤ 1.02
      - 1 (worst of 3)
-     - 1 (worst of 3)
+     - 1
      - 1
      - 1
      - 1 (worst of 2)
    * - startup
      - ≤ 1000 ns
-     - 379.1
-     - 484.2
-     - 509.5
-     - 280.4
+     - 379.2
+     - 484.1
+     - 509.4
+     - 280.8
      - 297.7
    * - s11_8g (stretch)
      - ≤ -10 dB
-     - -18.77
-     - -17.84
-     - -13.24
-     - -17.06
-     - -18.29
+     - -18.78
+     - -17.9
+     - -13.34
+     - -17.27
+     - -18.25
    * - op1db (stretch)
      - ≥ -3 dBm
      - **-5.615**
-     - **-5.978**
-     - **-7.011**
-     - **-4.446**
-     - **-5.56**
+     - **-5.974**
+     - **-7.01**
+     - **-4.458**
+     - **-5.562**
    * - oip3 (stretch)
      - ≥ 5 dBm
-     - 9.461
-     - 9.101
-     - 6.33
-     - 11.31
-     - 8.358
+     - 8.973
+     - 9.108
+     - 6.337
+     - 11.28
+     - 8.355
    * - supply_current_corners
      - ≤ 20 mA
-     - 11.49
-     - 11.32
-     - 9.049
-     - 14.14
-     - 11.28
+     - 11.5
+     - 11.33
+     - 9.041
+     - 14.17
+     - 11.29
    * - amp_psrr_ac
      - ≥ 20 dB
-     - 21.14
-     - **19.5**
-     - 22.88
-     - **19.65**
+     - 21.15
+     - **19.52**
+     - 22.92
+     - **19.63**
      - 22.19
    * - amp_psrr_tone
      - ≥ 20 dB
-     - 21.59
-     - **19.98**
-     - 23.34
-     - 20.12
+     - 21.6
+     - **19.99**
+     - 23.38
+     - 20.09
      - 22.66
