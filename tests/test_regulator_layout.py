@@ -1,4 +1,4 @@
-"""Regulator placed from primitives: device groups, merged comparison, placement and the kit's DRC"""
+"""Regulator placed from primitives and routed: device groups, merged comparison, placement, ports, own checks and the kit's DRC and LVS"""
 
 import collections
 import json
@@ -12,6 +12,7 @@ import pytest
 
 from acaprim import tech
 from acaprim.amp import regulator, regulator_layout
+from acaprim.checks import check_file
 from conftest import ROOT, kit_environment
 from readback import Readback
 
@@ -289,3 +290,145 @@ def test_kit_drc(placed):
     found = {name: drc_status(placed / name, run) for name, run in runs.items()}
     print(f"drc: {found}")
     assert found == {"placed": "pass", "tight": "fail"}
+
+
+# routing helpers
+
+def plate_cell():
+    """A Metal5 plate with a TopMetal1 plate inside it, as a MIM array draws them."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    top = layout.create_cell("plate")
+    top.shapes(layout.layer(*tech.LAYERS["Metal5"])).insert(db.DBox(0, 0, 20, 20))
+    top.shapes(layout.layer(*tech.LAYERS["TopMetal1"])).insert(db.DBox(0.6, 0.6, 19.4, 19.4))
+    return layout, top
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "right"])
+def test_cap_stack_clears_the_plate(side):
+    layout, top = plate_cell()
+    stack = regulator_layout._cap_stack(layout, top, regulator_layout.Metals(layout, top), db.DBox(0, 0, 20, 20), side, 10.0)
+    plate = db.DBox(0, 0, 20, 20)
+    space = max(stack.bottom - plate.top, plate.bottom - stack.top, stack.left - plate.right)
+    print(f"{side}: stack {stack}, {space:.2f} um from the plate")
+    assert space == pytest.approx(regulator_layout.CAP_STACK_SPACE_UM)
+    tab = db.Region(top.shapes(layout.layer(*tech.LAYERS["TopMetal1"]))).merged()
+    assert tab.count() == 1
+
+
+def test_cap_stack_unknown_side():
+    layout, top = plate_cell()
+    with pytest.raises(regulator_layout.LayoutError, match="no side"):
+        regulator_layout._cap_stack(layout, top, regulator_layout.Metals(layout, top), db.DBox(0, 0, 20, 20), "left", 10.0)
+    print("a stack on an unknown side is refused")
+
+
+def test_metal_box_without_metal():
+    layout, top = plate_cell()
+    metals = regulator_layout.Metals(layout, top)
+    print(f"Metal5 under (10, 10): {metals.box('Metal5', 10, 10)}")
+    with pytest.raises(regulator_layout.LayoutError, match="no Metal5"):
+        metals.box("Metal5", 20.01, 10)
+    with pytest.raises(regulator_layout.LayoutError, match="no Metal3"):
+        metals.box("Metal3", 10, 10)
+
+
+# the routed regulator
+
+ROUTED_DRIVER = """import sys
+sys.path.insert(0, {root!r})
+from acaprim.amp import regulator_layout
+regulator_layout.write({out!r})
+"""
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    """The routed regulator built into a scratch project of its own."""
+    out = tmp_path_factory.mktemp("routed")
+    driver = out / "driver.py"
+    driver.write_text(ROUTED_DRIVER.format(root=str(ROOT), out=str(out / "build")))
+    print("routing wideband_regulator (about a minute and a half)")
+    done = subprocess.run(["klayout", "-zz", "-r", str(driver)], env=kit_environment(), capture_output=True, text=True)
+    print(done.stdout.strip().split("\n")[-1])
+    if done.returncode != 0:
+        pytest.fail(f"routing failed:\n{done.stdout}\n{done.stderr}")
+    return out
+
+
+@pytest.fixture(scope="module")
+def routed_back(routed):
+    return Readback(routed / "build/gds/wideband_regulator.gds")
+
+
+def test_routed_ports(routed_back):
+    """Every port is labelled once on a Metal4 pad, and each label reads back as its own net."""
+    labels = {text: (metal, position) for text, metal, position in routed_back.labels()}
+    print(f"labels: {sorted(labels)}")
+    assert len(routed_back.labels()) == len(regulator.PORTS)
+    assert sorted(labels) == sorted(regulator.PORTS)
+    for text, (metal, position) in labels.items():
+        net = routed_back.net(metal, position)
+        print(f"  {text} on {metal} at {position}: net {net}")
+        assert metal == "Metal4" and routed_back.on_metal(metal, position)
+        assert net == text
+
+
+def test_routed_ports_at_the_edges(routed_back):
+    """VREG and NBIAS face the core on the right, VCC, VSS and VSSR leave at the bottom."""
+    whole = routed_back.top.dbbox()
+    labels = {text: position for text, _, position in routed_back.labels()}
+    reach = max(regulator_layout.PORT_MARGINS_UM)
+    for name in ("VREG", "NBIAS"):
+        print(f"{name}: {whole.right - labels[name].x:.2f} um from the right edge")
+        assert whole.right - labels[name].x < reach
+    for name in ("VCC", "VSS", "VSSR"):
+        print(f"{name}: {labels[name].y - whole.bottom:.2f} um from the bottom edge")
+        assert labels[name].y - whole.bottom < reach
+
+
+def test_vssr_only_on_the_decoupling(routed_back):
+    """VSSR holds CREG's plate and its pad alone: no metal below Metal4, so no tie, and nothing outside CREG but the pad."""
+    position = next(point for text, _, point in routed_back.labels() if text == "VSSR")
+    net = routed_back.netlist.probe_net(routed_back.layers["Metal4"], position)
+    creg = next(child.dbbox() for child in routed_back.top.each_inst() if child.cell.name == "reg_creg")
+    outside = db.Region()
+    for metal in tech.METALS:
+        shapes = routed_back.netlist.shapes_of_net(net, routed_back.layers[metal], True)
+        print(f"  VSSR on {metal}: {shapes.count()} shapes")
+        if metal in ("Metal1", "Metal2", "Metal3"):
+            assert shapes.is_empty()
+        outside += shapes - db.Region(creg.to_itype(tech.DBU_UM))
+    pad = outside.bbox().to_dtype(tech.DBU_UM)
+    print(f"VSSR outside CREG: {pad}")
+    assert pad.top <= creg.bottom + 1e-6 and pad.width() <= regulator_layout.PAD_UM + 1e-6
+
+
+def test_routed_circuit(routed):
+    text = (routed / "build/spice/wideband_regulator.spice").read_text()
+    print(text.split("\n")[1])
+    assert text.split("\n")[1] == f".subckt wideband_regulator {' '.join(regulator.PORTS)}"
+    assert regulator_layout.compare(regulator_layout.device_lines(text), netlist_lines()) == []
+    lists = json.loads((routed / "build/checks/wideband_regulator.json").read_text())
+    assert {entry["devices"] for entry in lists["guarded"]} == {"pmosHV", "nmosHV", "npn13G2"}
+
+
+def test_routed_own_checks(routed):
+    print("own checks on the routed regulator (about half a minute)")
+    cell, results = check_file(routed / "build/gds/wideband_regulator.gds", routed / "build/checks")
+    for result in results:
+        print(f"  {result.line(cell.name)}")
+    assert results and all(result.passed for result in results)
+
+
+def test_routed_drc_and_lvs(routed):
+    (routed / "signoff").mkdir(exist_ok=True)
+    (routed / "signoff/regulator.toml").write_text(CONFIGURATION)
+    done = subprocess.run(["signoff", "run", "signoff/regulator.toml", "--only", "drc,lvs"], cwd=routed, env=os.environ,
+                          capture_output=True, text=True, timeout=900)
+    print(done.stdout.strip())
+    report = routed / "build/signoff/regulator/report.json"
+    if not report.exists():
+        pytest.fail(f"signoff wrote no report in {routed}")
+    checks = json.loads(report.read_text())["checks"]
+    assert {name: checks[name]["status"] for name in ("drc", "lvs")} == {"drc": "pass", "lvs": "pass"}
