@@ -57,12 +57,14 @@ Sizing
 
 The level shift is the current that RP pulls from VREG into IN. It flows through RF towards OUT and drops about 0.6 Vbe, which puts Q1's collector near 1.45 Vbe. Because the regulator makes VREG proportional to a Vbe, this current tracks Vbe, so Q1's Vce stays within 1.4 V when cold and OUT stays above the sink's saturation when hot. The sizing predicts Q1's Vce of 1.15 to 1.28 V and OUT of 0.36 to 0.39 V. Its tests compare the predicted gm, S21 and Q1's Vce with an ngspice operating point and ``sp`` run at tt (0.4 % on gm, 0.4 dB on S21, 0.3 mV on Vce1), and Vbe with the model at -20, 27 and 85 °C.
 
+While VREG rises at power-up, Q1 stays off until IN reaches a Vbe, and its collector follows VREG. Without help, Q1's Vce would peak at about 1.66 Vbe (1.44 V at wcs_cold) while VREG passes 1.4 to 1.7 V. A start-up switch in the core avoids this. An hv PMOS (W 40 µm) with 300 Ω in its source feeds up to about 0.6 mA from VREG into IN, so that Q1 turns on earlier and holds its collector lower. The switch opens when VREG reaches 2.35 times the Vbe of a detector npn13G2 (XQD, Nx 1) on a divider of VREG, whose collector current is mirrored by two hv PMOS onto the switch's gate. VREG settles at 2.5 Vbe, so the switch is off at the operating point and leaves only its drain capacitance on IN. At tt it carries 0.5 mA at 74 % of VREG and less than 1 nA at 95 % (``tests/test_amp_sizing.py``).
+
 Supply forms
 ------------
 
 Two supply forms are drawn with the same core and the same ports.
 
-The regulated form (``wideband_regulator``, the baseline) makes VREG from VCC with an sg13_hv PMOS pass device of W 900 µm and L 0.4 µm and 50 pF of cap_cmim to VSSR. Its reference is a Vbe/R cell: two matched hv NMOS source followers put the Vbe of a diode-connected npn13G2 across a 15.4 kΩ rppd, so the reference current is about 50 µA. A start-up transistor pulls the PMOS mirror's gate down until the bias mirror conducts. VR is 2.5 Vbe from two stacked Vbe multipliers, which keeps each HBT's Vce near 0.95 V and makes VR nearly independent of the mirror's output conductance. A 40 kΩ and 2 pF low-pass on VR gives the soft start. The pass gate is driven by an npn13G2 emitter follower (Nx 8) whose collector is on VCC and whose error-amplifier load returns to VCC, so the gate follows VCC's ripple. The follower's sink is an hv NMOS driven from VR, so the pass gate stays on its 20 kΩ pull-up to VCC until the soft start has brought VR up. The fast error amplifier is an hv NMOS pair with unequal halves (W 400 µm on VREG, 200 µm on VR) and a 2.4 kΩ load to VCC, and a slow OTA that integrates onto 1 pF steers tail current past the output half, so that VREG equals VR at DC where its range allows. While the rail is in dropout on a slow ramp the error amplifier pulls the pass gate far below VCC, so a diode across its load bounds the swing to one Vbe and an 800 Ω rppd in the follower's collector takes up part of the rest. The pass device's width and the follower's size set how far the error amplifier's output sits below VCC, and with it the fast path's gain and the rail's impedance from 10 to 100 MHz. The best-case corners, where the pass device needs the least gate drive, set them, because a rail of 25 Ω there let Q2's collector current reach IN through RP and pulled K below 1.
+The regulated form (``wideband_regulator``, the baseline) makes VREG from VCC with an sg13_hv PMOS pass device of W 900 µm and L 0.4 µm and 50 pF of cap_cmim to VSSR. Its reference is a Vbe/R cell: two matched hv NMOS source followers put the Vbe of a diode-connected npn13G2 across a 15.4 kΩ rppd, so the reference current is about 50 µA. A start-up transistor pulls the PMOS mirror's gate down until the bias mirror conducts. VR is 2.5 Vbe from two stacked Vbe multipliers, which keeps each HBT's Vce near 0.95 V and makes VR nearly independent of the mirror's output conductance. A 40 kΩ and 2 pF low-pass on VR gives the soft start. The pass gate is driven by an npn13G2 emitter follower (Nx 8) whose collector is on VCC and whose error-amplifier load returns to VCC, so the gate follows VCC's ripple. The follower's sink is a 0.4 mA copy of the reference current under an hv NMOS driven from VR, so the pass gate stays on its 20 kΩ pull-up until the soft start has brought VR up. The fast error amplifier is an hv NMOS pair with unequal halves (W 400 µm on VREG, 200 µm on VR) and a 2.4 kΩ load to VCC, and a slow OTA that integrates onto 1 pF steers tail current past the output half, so that VREG equals VR at DC where its range allows. While the rail is in dropout on a slow ramp the error amplifier pulls the pass gate far below VCC, so a diode across its load bounds the swing to one Vbe, and an 800 Ω rppd in the follower's collector takes up about 0.3 V of the rest. The sink is a current copy rather than a source resistor because it must keep its current with the pass gate near VSS. The pull-up returns through the same resistor, so its current lowers the follower's collector also while the gate slews down with the follower cut off. The pass device's width and the follower's size set how far the error amplifier's output sits below VCC, and with it the fast path's gain and the rail's impedance from 10 to 100 MHz. The best-case corners, where the pass device needs the least gate drive, set them, because a rail of 25 Ω there let Q2's collector current reach IN through RP and pulled K below 1.
 
 The filtered form (``wideband_filtered``, the alternative) has the same reference and bias but no loop: VREG is VCC less the drop in a 53 Ω rppd, decoupled by 50 pF of cap_cmim to VSSR, and the core's own ripple cancellation between RL and RP is all the rejection it adds.
 
@@ -152,4 +154,4 @@ On 2 cores the configuration takes about 5.5 minutes, most of it in the two ramp
 
 .. include:: amplifier_signoff_table.rst
 
-Three rows are missed on the schematic. Every HBT stays within 1.4 V at the operating point (at most 1.27 V), but during power-up the pass device's follower reaches 1.46 V at wcs_cold on the 1 ms ramp while the rail is in dropout, and Q1 reaches 1.44 V at wcs_cold and 1.42 V at bcs_cold while VREG passes about 1.5 V with Q1 still off (design review D6 and D7). The amplifier-level rejection falls to 19.5 dB at 1 GHz at wcs_cold and 19.6 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 22.4 dB at wcs_cold without it, and the 0.97 GHz tone reads 20.0 dB at wcs_cold (design review A3 and V5). Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.
+Two rows are missed on the schematic, both the project's own rejection rows. The amplifier-level rejection falls to 19.4 dB at 1 GHz at wcs_cold and 19.6 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 22.3 dB at wcs_cold without it, and the 0.97 GHz tone reads 19.9 dB at wcs_cold (design review A3, V5 and B7). With the start-up switch every HBT stays within 1.4 V over the operating point and both ramps: Q1 reaches 1.352 V at wcs_cold on the 10 ns ramp, the follower 1.342 V and the detector XQD 1.321 V at bcs_cold. Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.

@@ -329,12 +329,12 @@ Part 4 drew two supply forms around the sized core (see the guide's page on the 
    * - D6
      - A DC sweep of VREG on the core alone puts Q1's Vce at 1.437 V at VREG of 1.52 V (wcs_cold) and 1.406 V (bcs_cold). Every power-up passes through it, so the soa bench reads 1.44 V at wcs_cold and 1.42 V at bcs_cold over the ramps. A larger level shift lowers the peak only to 1.42 V before OUT falls below 0.3 V at bcs_cold.
      - high
-     - Open. The level shift has to rise faster than VREG at low VREG (for example a Vbe-referred current into IN rather than a pull-up from VREG), or Q1's nominal Vce has to be lower.
-     - Row hbt_vce, which ``signoff/pending`` holds with the best figure of 1.44 V.
+     - A start-up switch in the core feeds up to 0.6 mA from VREG into IN until VREG reaches 2.35 Vbe of a detector HBT, so Q1 turns on earlier (guide, Sizing). Over both ramps the soa bench then reads Q1 at 1.351 V (wcs_cold, 10 ns ramp), 1.326 V (bcs_cold) and at most 1.269 V at the other corners. The switch is off at the operating point. Its drain on IN raised NF at 5 GHz by at most 0.007 dB and lowered the bandwidth by at most 0.7 GHz.
+     - Bench soa over both ramps at five corners; ``tests/test_amp_sizing.py::test_startup_switch``.
    * - D7
      - After D3, the follower's Vce reached 1.549 V at wcs_cold and 1.505 V at bcs_cold about 0.8 ms into the 1 ms ramp, while the rail was in dropout and the error amplifier pulled the pass gate down. Its quiescent Vce is 0.8 to 1.25 V.
      - high
-     - A diode across the error amplifier's load bounds its swing, and an 800 Ω rppd in the follower's collector takes up 0.4 V. The study then gave 1.46 V at wcs_cold and 1.42 V at bcs_cold for the follower, beside Q1's 1.44 and 1.42 V, so row hbt_vce stays open.
+     - A diode across the error amplifier's load bounds its swing, and an 800 Ω rppd in the follower's collector takes up 0.4 V. The study then gave 1.46 V at wcs_cold and 1.42 V at bcs_cold, because the source-degenerated sink lost most of its current with the pass gate near VSS in dropout. The sink is now a 0.4 mA copy of the reference current under the hv NMOS on VR, and the gate's pull-up returns through the 800 Ω collector resistor, which matters on the 10 ns ramp while the gate slews down with the follower cut off. The soa bench reads the follower at 1.276 V on the 1 ms ramp and 1.342 V on the 10 ns ramp at wcs_cold, at most 1.232 V at the other corners, and 0.73 to 0.92 V at the operating point. The copy follows VCC's ripple on NB, which lowers the amplifier-level rejection at 1 GHz by about 0.1 dB.
      - Bench soa over both ramps at five corners; row hbt_vce on ``signoff/pending``.
    * - D8
      - After D3 and D7 the regulator's loop has less margin: the study's loop break gives a phase margin of 41.5° (wcs_cold) to 64.5° (bcs_hot) and a gain margin of 6.1 to 10.5 dB, where the first cut had 57 to 98° and 12.7 to 24.7 dB. The same study first stopped twice: the packaged operating point at bcs_cold fell back to a transient op with Q2 at 13.9 mA, and the tone of amp_psrr hit "timestep too small" at its first picosecond.
@@ -361,7 +361,7 @@ The chosen form was then reviewed once by a reviewer who got only the specificat
    * - V2
      - On slow ramps Q1's Vce peaks near 1.66 Vbe while VREG passes 1.41 to 1.70 V: 1.417 V on the 1 ms ramp at wcs_cold.
      - high
-     - Open, as D6.
+     - The start-up switch of D6.
      - Row hbt_vce; the core's DC sweep of VREG.
    * - V3
      - Settling after the 10 ns ramp took 1846 ns at bcs_cold and 2463 ns at bcs_hot, because the slow path's 5 pF charged at 5 µA.
@@ -450,7 +450,7 @@ Before the amplifier's schematic entered ``signoff/receive_path.toml``, one revi
    * - A3
      - The rejection bench held no capacitance from die VCC to die VSS, although the layout may hold 0.3 pF, and that path alone gives about 29 dB at 0.97 GHz.
      - high
-     - Bench amp_psrr now holds 0.3 pF from die VCC to die VSS and prints the rejection without it beside. Both rejection rows then miss at wcs_cold: 19.52 dB at 1 GHz by ``.ac`` (22.42 dB without the capacitance) and 19.99 dB for the tone, as V5 found.
+     - Bench amp_psrr now holds 0.3 pF from die VCC to die VSS and prints the rejection without it beside. Both rejection rows then miss at wcs_cold: 19.42 dB at 1 GHz by ``.ac`` (22.30 dB without the capacitance) and 19.90 dB for the tone, with the start-up switch of B7, as V5 found.
      - Rows amp_psrr_ac/schematic and amp_psrr_tone/schematic, on ``signoff/pending`` with their figures.
    * - A4
      - A fixed 100 Ω link from VSS to VSSR cannot be drawn: every ptap joins one p-well in the kit's LVS unless DigiSub splits it, and with no tie on VSSR the link is open.
@@ -460,7 +460,7 @@ Before the amplifier's schematic entered ``signoff/receive_path.toml``, one revi
    * - A5
      - Mismatch samples could all be equal, and they run at one corner only.
      - medium
-     - The 10 samples of supply_current load the kit's mismatch sections (signoff) and read 11.31 to 11.71 mA at tt, so mismatch acts; signoff refuses equal samples. Because signoff draws samples at the typical corner only, the project's row supply_current_corners holds the nominal current at every corner (9.04 to 14.17 mA). The slow path's trim range under mismatch is not printed.
+     - The 10 samples of supply_current load the kit's mismatch sections (signoff) and read 11.42 to 11.75 mA at tt, so mismatch acts; signoff refuses equal samples. Because signoff draws samples at the typical corner only, the project's row supply_current_corners holds the nominal current at every corner (9.15 to 14.21 mA). The slow path's trim range under mismatch is not printed.
      - Rows supply_current and supply_current_corners; the trim range stays open with V4.
    * - A6
      - A reference dead in the operating point would pass the startup rows, which compare the ramps' ends with the operating point.
@@ -527,3 +527,75 @@ Before the amplifier's schematic entered ``signoff/receive_path.toml``, one revi
      - low
      - The fault feedback_halved_schematic writes RF at half its value and fails s21_1g/schematic; the layout's two faults stay on ``signoff/pending``.
      - ``[[fault]]`` feedback_halved_schematic in ``signoff/receive_path.toml``.
+
+The start-up switch and the follower's sink
+-------------------------------------------
+
+Rows D6 and D7 were closed by a start-up switch into IN and a current-source sink under the follower. Four attempts before it were recorded (a clamp moved to the follower's collector, the switch with the pull-up on VCC, a smaller sink with a larger collector resistor, and a delayed sink gate), each missing 1.4 V or the loop's margin. The change was reviewed by one reviewer who got only the plan, the specification and a description of the change with its figures. The reviewer ran a sketch of the switch and its detector alone on an ideal VREG at the five corners, two crossings and one mismatch case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A brown-out skips the soft start. If VCC dips while the reference stays alive and comes back within 10 ns, VR is still charged, so the pass gate is driven low at full VCC, and the follower's Vce would reach about 1.65 V at wcs_cold and 1.9 V at bcs_cold (hand estimate).
+     - medium
+     - None yet. A discharge of VR from a VCC detector is the likely fix.
+     - Open: dips to 1.5, 1.8 and 2.1 V of 50 ns to 10 µs in the startup bench.
+   * - B2
+     - Only 10 ns and 1 ms ramps are run, while the soft start (80 ns) and the switch's gate node (40 to 60 ns) act near 100 ns, with 49 mV of Vce margin.
+     - medium
+     - None yet.
+     - Open: ramps of 30 ns, 100 ns, 300 ns and 3 µs.
+   * - B3
+     - The detector XQD reaches 1.321 V at bcs_cold on the 10 ns ramp (sign-off run); a slow-HBT, fast-MOS crossing adds about 29 mV in the sketch.
+     - low
+     - None yet; every HBT is listed by soa at the five corners.
+     - Row hbt_vce; crossings in part 9.
+   * - B4
+     - RI carries about 0.55 mA during start-up, where the density check reads only the operating point; at 0.5 µm it would run at 1.1 mA/µm.
+     - low
+     - RI is drawn 1 µm wide, so about 0.55 mA/µm.
+     - Not checked over the ramps.
+   * - B5
+     - If the follower's sink copies were sg13_lv, their drains could exceed 1.32 V before VR rises.
+     - medium if lv
+     - They are sg13_hv units of the bias mirror.
+     - Netlist; row lv_terminal lists every sg13_lv device over both ramps.
+   * - B6
+     - The regulator's loop keeps a gain margin of 5.97 dB and a phase margin of 42.3° on the schematic, and no row holds it; extraction may cost about 1 dB.
+     - medium
+     - None yet (as D8 and A2).
+     - Open: the loop bench after extraction.
+   * - B7
+     - The amplifier's rejection already misses 20 dB at 1 GHz at wcs_cold, and the sink copies make it about 0.1 dB worse.
+     - high
+     - Not caused by the change; the row stays on ``signoff/pending`` (A3, V5).
+     - Rows amp_psrr_ac and amp_psrr_tone.
+   * - B8
+     - VREG at wcs_cold leaves about 0.31 V of headroom against a dropout of about 0.28 V (sketch); ripple troughs could push the pass device out of saturation.
+     - medium
+     - The supply bench prints VREG and its drop below VCC; no limit is set (A15).
+     - Open.
+   * - B9
+     - In dropout, the switch and the core hold each other in a bistable band of about 2.19 to 2.23 V of VCC at wcs_cold, about 150 mV below the specification's lowest supply.
+     - low
+     - None needed inside the supply range.
+     - Not run.
+   * - B10
+     - The change gave no settling time, start-up state, reference check or mismatch samples.
+     - medium
+     - The sign-off run on the changed netlist gives them (``doc/amplifier_signoff_table.rst``).
+     - Rows startup, startup_state, reference_alive, supply_current.
+   * - B11
+     - The switch adds about 11 fF on IN before any wiring, and K is only 1.04 at bcs_cold.
+     - low
+     - Its drain is placed next to Q1's base (layout).
+     - Row k_min after extraction.
+
+The reviewer found the switch off at every operating point, both crossings and the mismatch case (at most 5.3 nA at bcs_hot, about 3 ppm of the level shift), the threshold insensitive to resistor corners and mismatch, no second stable state inside the supply range, the added noise near 0.001 dB at 5 GHz, and the opened-via fault still caught by S21.

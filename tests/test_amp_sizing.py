@@ -190,6 +190,19 @@ def test_core_supply_and_match(core_tt, sized):
     assert bench.one(core_tt, "s11_db") < -15
 
 
+# start-up switch into IN
+
+@pytest.mark.parametrize("share, on", [(0.74, True), (0.95, False), (1.0, False)])
+def test_startup_switch(tmp_path, spiceinit, sized, share, on):
+    vreg = share * sized.vreg
+    (tmp_path / "core.spice").write_text(core.netlist(sized))
+    deck = (CASES / "amp_startup_switch.sp").read_text()
+    deck = deck.replace("{vreg}", f"{vreg:.6f}").replace("{nbias}", f"{sized.nbias_amps:.6e}")
+    amps = bench.one(bench.printed(ngspice(deck, tmp_path, spiceinit)), "i_startup")
+    print(f"VREG {vreg:.4f} V ({share:.0%} of {sized.vreg:.4f} V): start-up switch carries {1e6 * amps:.4g} uA into IN")
+    assert amps > 100e-6 if on else amps < 10e-9
+
+
 # netlist
 
 def test_netlist_contract(sized):
@@ -205,10 +218,10 @@ def test_netlist_contract(sized):
         assert not any(word.lower().startswith("m=") for word in words), line
         models.add(words[-1] if "=" not in words[-1] else next(word for word in words if "=" not in word
                                                               and word in ("npn13G2", "rppd", "cap_cmim",
-                                                                           "sg13_lv_nmos")))
+                                                                           "sg13_lv_nmos", "sg13_hv_pmos")))
     assert {"npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos"} <= models
     names = [line.split()[0] for line in body]
-    for prefix in ("XQ1", "XQ2", "XRE1", "XRL", "XRF", "XRP", "XRC2", "XCB2", "XMR", "XMS", "XRG", "XCG"):
+    for prefix in ("XQ1", "XQ2", "XRE1", "XRL", "XRF", "XRP", "XRC2", "XCB2", "XMR", "XMS", "XRG", "XCG", "XQD", "XMI"):
         assert any(name.startswith(prefix) for name in names), prefix
     units = sum(int(re.search(r"ng=(\d+)", line)[1]) for line in body if line.startswith("XMS"))
     assert units == sized.mirror_ratio * sizing.SINK_UNIT["fingers"]

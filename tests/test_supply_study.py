@@ -310,7 +310,7 @@ def test_fault_netlists():
         assert " ".join([f"{words[0]}H", *words[1:]]) in halved
     opened = faults.opened(text)
     assert opened.splitlines()[0].startswith("* deliberate test bug")
-    assert f"{faults.OPEN_NET} IN" in opened or f"IN {faults.OPEN_NET}" in opened
+    assert any(line.startswith("XRF") and faults.OPEN_NET in line.split()[1:3] for line in opened.splitlines())
     assert not any(line.startswith("XRF") and " OUT " in line for line in opened.splitlines())
     with pytest.raises(BenchError):
         faults.feedback_segments(text.replace("XRF", "XRX"))

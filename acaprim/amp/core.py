@@ -1,10 +1,21 @@
 """Netlist of the wideband amplifier core"""
 
+import dataclasses
 import math
 
 from acaprim.amp import parts, sizing
 
 PORTS = ["IN", "OUT", "VREG", "VSS", "NBIAS"]
+
+
+@dataclasses.dataclass
+class StartUp:
+    # VREG at which the switch opens, in Vbe of the detector XQD; VREG itself settles at 2.5 Vbe
+    threshold_per_vbe: float = 2.35
+    divider_ohm: float = 40e3
+    detector_emitter_ohm: float = 5e3
+    gate_pulldown_ohm: float = 200e3
+    source_ohm: float = 300.0
 
 
 def mirror(result):
@@ -19,6 +30,29 @@ def mirror(result):
         lines.append(f"XMS{index} OUT NG VSS VSS sg13_lv_nmos w={units * unit['width_um']:g}u {size} "
                      f"ng={units * unit['fingers']}")
         remaining -= units
+    return lines
+
+
+def startup(values=None):
+    """hv PMOS switch from VREG into IN, closed until VREG reaches threshold_per_vbe times the Vbe of XQD."""
+    values = values or StartUp()
+    lines = []
+    add = lines.extend
+
+    # compare VREG with a multiple of a Vbe
+    add(parts.rppd("RDT", "VREG", "DB", (values.threshold_per_vbe - 1) * values.divider_ohm, 0.5))
+    add(parts.rppd("RDB", "DB", "VSS", values.divider_ohm, 0.5))
+    add(["XQD DC DB DE VSS npn13G2 Nx=1"])
+    add(parts.rppd("RDE", "DE", "VSS", values.detector_emitter_ohm, 0.5))
+
+    # The detector's collector sits on a PMOS diode, so that its Vce stays a Vgs below VREG while it is off.
+    add(["XMD DC DC VREG VREG sg13_hv_pmos w=4u l=1u ng=1",
+         "XMZ Z DC VREG VREG sg13_hv_pmos w=4u l=1u ng=1"])
+    add(parts.rppd("RZ", "Z", "VSS", values.gate_pulldown_ohm, 0.5))
+
+    # Only the switch's drain is on IN. Its source resistor stays off the input, where it would add noise.
+    add(parts.rppd("RI", "VREG", "IS", values.source_ohm, 1.0))
+    add(["XMI IN Z IS VREG sg13_hv_pmos w=40u l=0.4u ng=4"])
     return lines
 
 
@@ -44,6 +78,10 @@ def netlist(result):
     add(mirror(result))
     add(sizing.resistor("RG", targets.rg_ohm, targets.widths_um["RG"]).lines("NBIAS", "NG"))
     add(parts.cmim("CG", "NG", "VSS", targets.cg_farads))
+
+    # While VREG rises, Q1 stays off until IN reaches a Vbe, and its collector follows VREG past 1.4 V. The
+    # start-up switch pulls IN up meanwhile and opens before VREG settles.
+    add(startup())
     lines.append(".ends wideband_core")
     text = "\n".join(lines) + "\n"
     if " m=" in text or not math.isfinite(result.vreg):

@@ -27,8 +27,8 @@ class Regulator(Reference):
     softstart_farads: float = 2e-12
     # error amplifier's tail, a copy of the reference current
     tail_amps: float = 0.6e-3
-    # follower sink, about 0.5 mA from (VR - Vgs) / follower_ohm
-    follower_ohm: float = 2000.0
+    # follower sink, a copy of the reference current
+    follower_amps: float = 0.4e-3
     # fast error amplifier: unequal halves, a resistive load to VCC
     pair_width_um: float = 400.0
     pair_ratio: float = 2.0
@@ -115,11 +115,13 @@ def netlist(regulator=None):
     for index in range(mirror_count(r.tail_amps, r.reference_amps)):
         add([f"XMT{index + 1} T NB VSS VSS {unit_nmos}"])
 
-    # The follower's sink is driven from VR, so the pass gate stays on its pull-up until the soft start
-    # has brought VR above a threshold and the error amplifier can hold VREG at VR.
+    # The follower's sink is a copy of the reference current under an hv NMOS driven from VR, so the pass gate
+    # stays on its pull-up until the soft start has brought VR up. Unlike a source resistor, the copy keeps its
+    # current with the pass gate near VSS in dropout, and that current through RFC holds the follower's Vce.
     # four 5 um fingers, as drawn, because two fingers cannot carry the sink's current on their strips
     add(["XMF PG VR FS VSS sg13_hv_nmos w=20u l=0.5u ng=4"])
-    add(parts.rppd("RFS", "FS", "VSS", r.follower_ohm, 1.0))
+    for index in range(mirror_count(r.follower_amps, r.reference_amps)):
+        add([f"XMFS{index + 1} FS NB VSS VSS {unit_nmos}"])
     add(["XMTS TS NB VSS VSS sg13_hv_nmos w=4u l=1u ng=1"])
 
     # Fast error amplifier: unequal halves, so that the output half runs at a small current and a small
@@ -138,13 +140,15 @@ def netlist(regulator=None):
          "XMS4 SO SM VCC VCC sg13_hv_pmos w=8u l=4u ng=2"])
     add(parts.cmim("CI", "SO", "VSS", r.integrator_farads))
 
-    # pass device, its follower, and the pull-up that holds it off until the bias is up
+    # Pass device, its follower, and the pull-up that holds it off until the bias is up. The pull-up returns
+    # through RFC, so that it lowers the follower's collector also while the follower is cut off.
     add(["XQF FC EO PG VSS npn13G2 Nx=8",
          f"XMP VREG PG VCC VCC sg13_hv_pmos w={r.pass_width_um:g}u l={r.pass_length_um:g}u ng={r.pass_fingers}"])
-    add(parts.rppd("RPU", "VCC", "PG", r.gate_pullup_ohm, 0.5))
+    add(parts.rppd("RPU", "FC", "PG", r.gate_pullup_ohm, 0.5))
 
     # While the rail is in dropout on a slow ramp, the error amplifier pulls the pass gate far below VCC. A diode
-    # across the load bounds that swing to one Vbe, and the collector resistor keeps the follower's Vce within 1.4 V.
+    # across the load bounds that swing to one Vbe, and the sink's current in the collector resistor keeps the
+    # follower's Vce within 1.4 V.
     add(["XQC VCC VCC EO VSS npn13G2 Nx=1"])
     add(parts.rppd("RFC", "VCC", "FC", r.follower_collector_ohm, 1.0))
     add(parts.cmim("CREG", "VREG", "VSSR", r.decoupling_farads))

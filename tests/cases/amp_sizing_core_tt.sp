@@ -1,5 +1,6 @@
 amp_sizing_core_tt: wideband_core on an ideal VREG and NBIAS current, operating point and S-parameters at 1 GHz
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
