@@ -57,6 +57,27 @@ def test_group_refuses_an_unknown_device():
     print("a device outside every group is refused")
 
 
+def test_bias_row_holds_diode_tails_and_sinks():
+    group = regulator_layout.groups()["reg_bias_mirror"]
+    print(f"{group.name}: {group.generator} units {group.parameters['units']}, ports {group.ports}")
+    assert group.generator == "mos_pair" and group.parameters["gates"] == "common"
+    assert group.parameters["units"] == (1, 12, 8)
+    assert group.ports == {"DA": "NB", "DB": "T", "DC": "FS", "G": "NB", "S": "VSS", "VSS": "VSS"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMFS3 FS NB VSS", "XMFS3 T NB VSS", "every XMFS from FS"),
+    ("XMFS3 FS NB VSS VSS sg13_hv_nmos w=10u", "XMFS3 FS NB VSS VSS sg13_hv_nmos w=12u", "differ in size"),
+    ("XMBD NB NB VSS", "XMBD NB VR VSS", "XMBD as NB's diode"),
+])
+def test_bias_row_refuses_a_stray_unit(old, new, message):
+    text = regulator.netlist()
+    assert old in text
+    with pytest.raises(regulator_layout.LayoutError, match=message):
+        regulator_layout.groups(text=text.replace(old, new))
+    print(f"{new!r} is refused")
+
+
 def test_floorplan_places_every_group_once():
     names = regulator_layout.floorplan_names()
     print(f"floorplan: {len(names)} cells")

@@ -33,7 +33,7 @@ TOLERANCE = 0.01
 # terminals of each kit device before its model name
 TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "npn13G2": 4, "rppd": 3, "cap_cmim": 2}
 
-# Currents that the single MOS arrays' straps are sized for. XMF sinks about 0.5 mA, more than two fingers
+# Currents that the single MOS arrays' straps are sized for. XMF carries the sink's 0.4 mA, more than two fingers
 # can carry on their 0.16 um strips (0.36 mA a strip), so it is drawn as four fingers of 5 um.
 SINGLE_MILLIAMPS = {"XMN1": 0.1, "XMN2": 0.1, "XMST": 0.1, "XMK": 0.05, "XMF": 0.7, "XMTS": 0.1}
 SINGLE_FINGERS = {"XMF": 4}
@@ -153,16 +153,18 @@ def _pmos_units(devices):
 
 
 def _bias_mirror(devices):
-    tails = _matching(devices, r"XMT\d+")
-    names = ["XMBD", *tails]
+    """NB's diode, the tail units and the follower's sink units as one common-gate row, the diode in its middle."""
+    tails, sinks = _matching(devices, r"XMT\d+"), _matching(devices, r"XMFS\d+")
+    names = ["XMBD", *tails, *sinks]
     found = _take(devices, names)
     model, width, length, fingers = _same_size(found, "bias mirror")
-    reference, outputs = found[0], found[1:]
-    if reference[1] != ("NB", "NB", "VSS", "VSS") or any(nets != ("T", "NB", "VSS", "VSS") for _, nets, _, _ in outputs):
-        raise LayoutError("bias mirror: expected XMBD as NB's diode and every XMT from T to VSS")
+    wanted = [("NB", "NB", "VSS", "VSS")] + [("T", "NB", "VSS", "VSS")] * len(tails) + [("FS", "NB", "VSS", "VSS")] * len(sinks)
+    if [nets for _, nets, _, _ in found] != wanted:
+        raise LayoutError("bias mirror: expected XMBD as NB's diode, every XMT from T and every XMFS from FS to VSS")
     parameters = dict(flavour=model[:7], polarity="nmos", width=width / fingers, length=length, fingers=int(fingers),
-                      ratio=len(outputs))
-    return Group(PREFIX + "bias_mirror", "mos_mirror", parameters, {"REF": "NB", "OUT": "T", "S": "VSS", "VSS": "VSS"}, names)
+                      units=(1, len(tails), len(sinks)), gates="common")
+    ports = {"DA": "NB", "DB": "T", "DC": "FS", "G": "NB", "S": "VSS", "VSS": "VSS"}
+    return Group(PREFIX + "bias_mirror", "mos_pair", parameters, ports, names)
 
 
 def _error_amplifier(devices):
@@ -238,8 +240,8 @@ def _npn(devices):
 
 # every rppd of the regulator by its name in acaprim.amp.parts, and its two ends
 RESISTORS = [("RREF", "S", "VSS"), ("RK", "VCC", "K"), ("RA1", "VS", "VB1"), ("RB1", "VB1", "VM"), ("RA2", "VM", "VB2"),
-             ("RB2", "VB2", "VSS"), ("RSS", "VS", "VR"), ("RFS", "FS", "VSS"), ("RA", "VCC", "NA"), ("RB", "VCC", "EO"),
-             ("RPU", "VCC", "PG"), ("RFC", "VCC", "FC")]
+             ("RB2", "VB2", "VSS"), ("RSS", "VS", "VR"), ("RA", "VCC", "NA"), ("RB", "VCC", "EO"),
+             ("RPU", "FC", "PG"), ("RFC", "VCC", "FC")]
 
 
 def _chain(devices, name, plus, minus):
@@ -311,10 +313,10 @@ def groups(regulator=None, text=None):
 # Placement: the outer list is a column, stacked bottom up, of rows, placed left to right, of columns and so on.
 # VREG leaves at the lower right, beside the pass device and the decoupling, and the reference sits at the upper left.
 FLOORPLAN = [
-    ["creg", [["pass"], ["rpu", "rfc", "mf", "rfs"]]],
+    ["creg", [["pass"], ["rpu", "rfc", "mf"]]],
     [
         # reference, start-up, bias and the slow OTA
-        [["bias_mirror", "mts", "ota_pair", "ota_load"], ["pmos_units"], ["rk", "rref", "q_ref", "mn1", "mn2", "mst", "mk"]],
+        [["bias_mirror", "ota_pair", "ota_load"], ["pmos_units"], ["rk", "rref", "q_ref", "mn1", "mn2", "mst", "mk", "mts"]],
         # multipliers and soft start
         [["rss", "ra1", "rb1", "ra2", "rb2", "q_mult"], ["css", "ci"]],
         # pass gate follower, the error amplifier and its loads
@@ -542,14 +544,14 @@ TAB_REACH_UM = 3.0
 TAB_WIDTH_UM = 3.0
 # Track pins of one matched group are spread along x, so that their via stacks stand apart
 TRACK_PIN_PITCH_UM = 3.0
-# Metal3 bars with a row of Via2 cuts over the tracks that carry the tail current, because a router's stack
-# puts a single cut (0.4 mA) on a 0.6 um track
+# Metal3 bars with a row of Via2 cuts over the tracks that carry the tail's or the follower's sink current,
+# because a router's stack puts a single cut (0.4 mA) on a 0.6 um track
 BAR_UM = 3.0
-BARRED = (("error_amplifier", "DA"), ("error_amplifier", "DC"), ("bias_mirror", "OUT"))
+BARRED = (("error_amplifier", "DA"), ("error_amplifier", "DC"), ("bias_mirror", "DB"), ("bias_mirror", "DC"))
 # the sense tap sits on CREG's upper edge, in the channel beside the follower
 SENSE_GAP_OF = ("reg_q_mult", "reg_q_follower")
 
-# Route widths at 2 mA/um: the follower's 0.5 mA and the error amplifier's 0.6 mA tail take 1 um, the rest
+# Route widths at 2 mA/um: the follower's 0.4 mA sink and the error amplifier's 0.6 mA tail take 1 um, the rest
 # carries tens of uA. VCC's branches carry at most the loads' 1.2 mA; its 15 mA reaches the pass device on a strap.
 WIDTH_UM = {"signal": 0.5, "milliamp": 1.0}
 MILLIAMP_NETS = ("PG", "FC", "FS", "NA", "T", "VCC")
@@ -829,15 +831,14 @@ def regulator_layout(layout, regulator=None):
         Net("VREG", [stacks["sense"], pin("error_amplifier", "GA"), pin("ota_pair", "GA")], signal),
         Net("NA", [pin("error_amplifier", "DA"), pin("error_amplifier", "DC"), heads[("reg_ra", "B")]], milliamp),
         Net("EO", [pin("error_amplifier", "DB"), heads[("reg_rb", "B")], pin("q_follower", "B"), pin("q_clamp", "E")], signal),
-        Net("T", [pin("error_amplifier", "S"), pin("bias_mirror", "OUT")], milliamp),
+        Net("T", [pin("error_amplifier", "S"), pin("bias_mirror", "DB")], milliamp),
         Net("PG", [pin("pass", "G"), pin("q_follower", "E"), pin("mf", "D"), heads[("reg_rpu", "B")]], milliamp),
-        Net("FS", [pin("mf", "S"), heads[("reg_rfs", "A")]], milliamp),
-        Net("FC", [pin("q_follower", "C"), heads[("reg_rfc", "B")]], milliamp),
-        Net("VCC", [route.Pin("Metal4", source_pin.x, source_pin.y, "reg_pass.S"), heads[("reg_rpu", "A")], heads[("reg_rfc", "A")],
+        Net("FS", [pin("mf", "S"), pin("bias_mirror", "DC")], milliamp),
+        Net("FC", [pin("q_follower", "C"), heads[("reg_rfc", "B")], heads[("reg_rpu", "A")]], milliamp),
+        Net("VCC", [route.Pin("Metal4", source_pin.x, source_pin.y, "reg_pass.S"), heads[("reg_rfc", "A")],
                     pin("q_clamp", "C"), pin("q_clamp", "B"), heads[("reg_ra", "A")], heads[("reg_rb", "A")],
                     pin("ota_load", "S", "Metal4"), pin("pmos_units", "S"), heads[("reg_rk", "A")]], milliamp),
-        Net("VSS", [pads["VSS"], pin("bias_mirror", "S", "Metal4")], milliamp),
-        Net("VSS", [pads["VSS"], heads[("reg_rfs", "B")]], milliamp),
+        Net("VSS", [pads["VSS"], pin("bias_mirror", "S")], milliamp),
     ]
 
     # every other VSS pin to the nearest point of the ring
@@ -849,7 +850,7 @@ def regulator_layout(layout, regulator=None):
         spot = min(choices, key=lambda point: abs(point[0] - x) + abs(point[1] - y))
         return route.Pin("Metal1", base.snap(spot[0]), base.snap(spot[1]), "ring")
 
-    own = {("reg_bias_mirror", "S"), ("reg_rfs", "B"), ("ring", "VSS")}
+    own = {("reg_bias_mirror", "S"), ("ring", "VSS")}
     for item in nets["VSS"]:
         if (item.instance, item.port) in own:
             continue

@@ -18,6 +18,32 @@ remove = ["XMT12"]
 expect = "size differs"
 
 [[case]]
+name = "one follower sink unit less"
+remove = ["XMFS8"]
+expect = "size differs"
+
+[[case]]
+name = "follower sink unit on the tail"
+replace = ["XMFS8 T NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2"]
+expect = "size differs"
+
+[[case]]
+name = "follower sink back on a resistor"
+remove = ["XMFS1", "XMFS2", "XMFS3", "XMFS4", "XMFS5", "XMFS6", "XMFS7", "XMFS8"]
+add = ["XRFS1 FS VSS VSS rppd w=1u l=10u b=0"]
+expect = "extra in the layout"
+
+[[case]]
+name = "pull-up back on VCC"
+replace = ["XRPU1 VCC PG VSS rppd w=0.5u l=39.095u b=0"]
+expect = "extra in the layout"
+
+[[case]]
+name = "pull-up 1.1 % longer"
+replace = ["XRPU1 FC PG VSS rppd w=0.5u l=39.525u b=0"]
+expect = "size differs"
+
+[[case]]
 name = "one PMOS unit more"
 add = ["XMB3 NBIAS P VCC VCC sg13_hv_pmos w=80u l=2u ng=8"]
 expect = "size differs"
