@@ -155,3 +155,102 @@ On 2 cores the configuration takes about 5.5 minutes, most of it in the two ramp
 .. include:: amplifier_signoff_table.rst
 
 Two rows are missed on the schematic, both the project's own rejection rows. The amplifier-level rejection falls to 19.4 dB at 1 GHz at wcs_cold and 19.6 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 22.3 dB at wcs_cold without it, and the 0.97 GHz tone reads 19.9 dB at wcs_cold (design review A3, V5 and B7). With the start-up switch every HBT stays within 1.4 V over the operating point and both ramps: Q1 reaches 1.352 V at wcs_cold on the 10 ns ramp, the follower 1.342 V and the detector XQD 1.321 V at bcs_cold. Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.
+
+Layout
+------
+
+``make build`` draws ``wideband_amp`` as one cell from the project's primitives (``python3 -m acaprim.amp.amp_layout --out build``). The sizing is turned into a plan under python3 and the cell is drawn under KLayout, so that a change of sizing redraws it. The regulator (``acaprim.amp.regulator_layout``, 376 µm by 236 µm) sits on the left and the core (``acaprim.amp.layout``, 327 µm by 284 µm) on the right, 30 µm apart, with VREG and NBIAS joined across the gap and a ptap ring on VSS around both. Each primitive keeps its own guard ring. The nets are joined by the project's maze router (``acaprim.layout.route``) on Metal3 and Metal4. In the core, Q2 sits directly above Q1 with Q1's collector joined to Q2's base on a short Metal2 bridge, and RF and the level-shift pull-up sit beside Q1. The start-up switch's drain lies under RF's IN end. VSSR joins only CREG's bottom plate and its pad, and VSS is kept from under CREG. The cell is 764.9 µm by 316.1 µm (241,740 µm²).
+
+.. list-table:: Ports of the layout, labelled on Metal4 pads in the top cell
+   :header-rows: 1
+
+   * - port
+     - pad
+   * - IN, OUT
+     - 4 µm, at the core's RF side
+   * - VCC, VSS
+     - 8 µm
+   * - VSSR
+     - 5 µm, joined only to CREG's bottom plate
+
+``signoff run signoff/amplifier_layout.toml`` holds the cell to the kit's DRC (density excluded), LVS against ``build/spice/wideband_amp.spice`` and extraction with wire resistance (2802 fF and 9611 resistors of wiring), and it plants the two feedback faults, which LVS catches. The own checks run on the cell in ``make checks``.
+
+On the extracted netlist the benches run far slower than on the schematic: the sp bench took 89 to 301 s a corner against 2 s, and an extracted amp_psrr run took 638 s at wcs_cold, while an extracted startup run had not finished its first ramp after 14 minutes. The rows are therefore held to the schematic in ``signoff/receive_path.toml``, and only the supply current is held on the extracted netlist in CI. The table below is from one run of ``signoff/amplifier_layout.toml`` with the sp, noise and supply benches added as rows, on the sources of the commit that added this section. It took 1622 s on 2 cores with the faults.
+
+.. list-table:: Rows on the extracted layout (worst at each corner; the schematic at tt for comparison)
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic tt
+     - tt
+     - wcs_cold
+     - wcs_hot
+     - bcs_cold
+     - bcs_hot
+   * - s21_1g (dB)
+     - ≥ 12
+     - 13.89
+     - 12.14
+     - 12.57
+     - **11.30**
+     - 12.59
+     - **11.34**
+   * - bandwidth (GHz)
+     - ≥ 10
+     - 25.1
+     - 15.2
+     - 13.4
+     - 11.8
+     - 19.5
+     - 16.9
+   * - s21_crosscheck (dB)
+     - ≤ 0.1
+     - 1.9e-6
+     - 1.9e-6
+     - 1.7e-6
+     - 1.7e-6
+     - 2.2e-6
+     - 2.2e-6
+   * - nf_5g (dB)
+     - ≤ 5
+     - 3.92
+     - 4.47
+     - 4.20
+     - **5.49**
+     - 3.65
+     - 4.92
+   * - k_min
+     - ≥ 1
+     - 1.158
+     - 1.271
+     - 1.369
+     - 1.448
+     - 1.157
+     - 1.226
+   * - det_max
+     - ≤ 1
+     - 0.234
+     - 0.385
+     - 0.384
+     - 0.409
+     - 0.358
+     - 0.389
+   * - supply_current (mA)
+     - ≤ 20
+     - 11.57
+     - 11.02
+     - 10.93
+     - 8.80
+     - 13.46
+     - 10.78
+   * - s11_8g (dB, stretch)
+     - ≤ -10
+     - -18.75
+     - -10.04
+     - **-9.49**
+     - **-8.05**
+     - -11.69
+     - **-9.66**
+
+Extraction costs 9.9 GHz of bandwidth at tt (25.1 to 15.2 GHz). The extracted wiring puts about 150 fF on OUT, most of it along the sink's 155 µm row, and about 30 fF each on IN and Q1's collector, against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 1.75 dB at tt, where capacitance of this size does not act, and the supply current falls by 0.55 mA, so series resistance in Q1's emitter and ground return (RE1 is 9.5 Ω) is the likely cause. That was not checked net by net. S21 and NF miss their rows at the hot corners after extraction, and mending them (shorter and wider emitter and ground wiring, RE1 sized for the drawn wiring, the sink's tracks kept off OUT) is left for the next change of the layout.

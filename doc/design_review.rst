@@ -599,3 +599,43 @@ Rows D6 and D7 were closed by a start-up switch into IN and a current-source sin
      - Row k_min after extraction.
 
 The reviewer found the switch off at every operating point, both crossings and the mismatch case (at most 5.3 nA at bcs_hot, about 3 ppm of the level shift), the threshold insensitive to resistor corners and mismatch, no second stable state inside the supply range, the added noise near 0.001 dB at 5 GHz, and the opened-via fault still caught by S21.
+
+The amplifier's layout
+----------------------
+
+These findings came from drawing and extracting the amplifier, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - After extraction S21 at 1 GHz falls to 11.30 dB (wcs_hot) and 11.34 dB (bcs_hot), and NF at 5 GHz rises to 5.49 dB (wcs_hot). The bandwidth falls from 25.1 to 15.2 GHz at tt.
+     - high
+     - Open. The likely causes are series resistance in Q1's emitter and ground return and about 150 fF on OUT, most of it beside the sink's tracks (guide, Layout).
+     - The extracted run named in the guide; rows s21_1g and nf_5g on ``signoff/pending``.
+   * - L2
+     - On the extracted netlist the sp bench took 89 to 301 s a corner, amp_psrr 638 s, and a startup run had not ended its first ramp after 14 minutes, so the amplifier's rows on the extracted netlist do not fit CI's 30 minutes.
+     - high
+     - The rows stay on the schematic in ``signoff/receive_path.toml``; ``signoff/amplifier_layout.toml`` holds DRC, LVS, extraction, the supply current after extraction and the two feedback faults, which LVS catches.
+     - CI's total time; rows on ``signoff/pending``.
+   * - L3
+     - The n-wells on VCC (pass device, PMOS units, OTA load) cover 6199 µm² with 635 µm of edge. With the kit's nearest diode model this is about 0.38 pF at 2.5 V, above the 0.3 pF that the rejection bench holds. Magic's extraction gives only 15.9 fF of wiring from VCC to VSS and leaves the junction out. This is an estimate, not a simulation.
+     - high
+     - None yet.
+     - Open: the well capacitance in the rejection bench.
+   * - L4
+     - In ``mos_pair`` every device's tracks run the whole row, so in the OUT sink the NBIAS and NG tracks lie beside OUT along 155 µm. Tracks over their own units only took OUT from 149 to 126 fF in a scratch build.
+     - medium
+     - None yet; the change would sign off every pair cell again.
+     - Open.
+   * - L5
+     - The drain tracks of ``mos_pair`` and ``mos_mirror`` are 0.6 µm of Metal2, 1.2 mA at 2 mA/µm, but the core's sink carries 5.9 mA.
+     - medium
+     - The core straps the sink's output track on 2.5 µm of Metal3.
+     - Not checked by a rule.

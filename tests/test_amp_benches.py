@@ -245,6 +245,19 @@ def test_garbled_netlist_fails(name, garble, netlist, header, tmp_path):
     assert not figures
 
 
+def test_open_feedback_leaves_out_the_bandwidth(netlist, header, tmp_path):
+    # the copy is written with RF cut from OUT; its gain never falls 3 dB within the sweep
+    sys.path.insert(0, str(ROOT / "study" / "supply_forms"))
+    import faults
+    opened = tmp_path / "opened.spice"
+    opened.write_text(faults.opened(netlist.read_text()))
+    code, output, figures = run_bench("sp", opened, header, tmp_path / "run", tmp_path / "cache")
+    assert code == 0, output
+    assert "bw3db_ghz" not in figures and "no bandwidth" in output
+    print(f"RF open: S21 {figures['s21_1g_db'][0]:.2f} dB at 1 GHz, no bandwidth printed")
+    assert figures["s21_1g_db"][0] < 12
+
+
 def test_vdd_that_disagrees_with_the_header_fails(netlist, header, tmp_path):
     code, output, figures = run_bench("supply", netlist, header, tmp_path, tmp_path / "cache", vdd="2.375")
     assert code != 0 and "SIGNOFF_VDD" in output
@@ -252,7 +265,7 @@ def test_vdd_that_disagrees_with_the_header_fails(netlist, header, tmp_path):
 
 
 def dead_reference(text):
-    """Tie the gate of the reference's diode PMOS to VCC, which stops every mirror of the reference."""
+    """Tie to VCC the gates of the reference's PMOS mirror, which stops every mirror of the reference."""
     cells = bench.subcircuits(text)
     ports, body = cells["wideband_regulator"]
     diode = [line for line in body if line.split()[0].upper() == "XMR1"]
@@ -265,11 +278,11 @@ def dead_reference(text):
             inside = True
         elif inside and words[:1] == [".ends"]:
             inside = False
-        elif inside and words and not line.startswith("*"):
-            line = " ".join(supply if word == gate else word for word in words)
+        elif inside and len(words) > 5 and words[5] == "sg13_hv_pmos" and words[2] == gate:
+            line = " ".join([*words[:2], supply, *words[3:]])
         lines.append(line)
-    heading = ["* DELIBERATE TEST BUG: the reference's diode node is tied to VCC, so the reference carries no",
-               "* current. This netlist must fail the reference check (design review R8)."]
+    heading = ["* DELIBERATE TEST BUG: the gates of the reference's PMOS mirror are tied to VCC, so the reference",
+               "* carries no current. This netlist must fail the reference check (design review R8)."]
     return "\n".join(heading + lines) + "\n"
 
 
@@ -435,8 +448,24 @@ def test_devices_of_the_fixture(netlist):
     assert paths["xdut.xcore.xq1"].nets[:3] == ["xdut.xcore.c1", "in", "xdut.xcore.e1"]
     expected = 4 if "tests/cases" in str(netlist) else sizing.Targets().q1_nx
     assert paths["xdut.xcore.xq1"].emitters == expected
-    assert benchkit.reference_device(found).current == "@n.xdut.xreg.xmr1.nsg13_hv_pmos[ids]"
+    assert benchkit.reference_current(found) == "@n.xdut.xreg.xmr1.nsg13_hv_pmos[ids]"
     assert all(device.width_um > 0 for device in found if device.kind == "rppd")
+
+
+def test_devices_of_a_flat_extraction():
+    # the reference's fingers are found by their nets, and X0 (drain on D) and X3 (another diode) are not among them
+    found = benchkit.devices((CASES / "amp_bench_flat.spice").read_text())
+    fingers = [device.path for device in benchkit.reference_devices(found)]
+    print(f"reference fingers: {fingers}")
+    assert fingers == ["xdut.x1", "xdut.x2", "xdut.x5", "xdut.x6"]
+    assert benchkit.reference_current(found).count(" + ") == 3
+    values = {device.current.lower(): amps for device, amps in zip(benchkit.reference_devices(found), (1e-5, 2e-5, 3e-5, 4e-5))}
+    assert benchkit.reference_total(values, found) == pytest.approx(10e-5)
+    assert benchkit.device_named(found, "xdut.xcore.xq2", "hbt").emitters == 4
+    with pytest.raises(bench.BenchError):
+        benchkit.device_named(found, "xdut.xcore.xq1", "hbt")
+    with pytest.raises(bench.BenchError):
+        benchkit.reference_devices([device for device in found if device.path not in fingers])
 
 
 @pytest.mark.parametrize("text", [

@@ -7,10 +7,10 @@ import sys
 import klayout.db as db
 import pytest
 
-from acaprim import tech
+from acaprim import params, tech
+from acaprim.amp import core as amp_core
 from acaprim.amp import layout as amp_layout
 from acaprim.amp import sizing
-from acaprim.checks import check_file
 from acaprim.layout import route
 from conftest import ROOT, kit_environment
 from readback import Readback
@@ -19,7 +19,11 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import amp_layout_router as cases  # noqa: E402
 
 PORTS = ["IN", "OUT", "VREG", "VSS", "NBIAS"]
+STARTUP = (ROOT / "tests" / "cases" / "amp_layout_startup.sp").read_text()
 
+
+# The own checks, the kit's DRC and LVS of the whole amplifier, which holds this cell, run in CI on build/
+# (make checks and signoff/amplifier_layout.toml), so they are not repeated here.
 
 def routed(case, folder):
     """Route a case, write it and read it back with every metal traced."""
@@ -131,6 +135,72 @@ def test_single_pin_fails():
         route.route(layout, top, [route.Net("A", nets[0].pins[:1])], area)
 
 
+# the start-up switch's primitives
+
+def test_startup_devices():
+    print("start-up switch read from its netlist lines")
+    found = amp_layout.startup_devices(STARTUP)
+    for name, entry in found.items():
+        print(f"  {name}: {entry['parameters']} on {entry['ports']}")
+    assert found["mirror"]["parameters"] == dict(flavour="sg13_hv", polarity="pmos", width=2.0, length=1.0, fingers=1, ratio=1)
+    assert found["mirror"]["ports"] == {"REF": "DC", "OUT": "Z", "S": "VREG"}
+    assert (found["xmi"]["parameters"]["width"], found["xmi"]["parameters"]["fingers"]) == (10.0, 4)
+    assert found["xmi"]["ports"] == {"D": "IN", "G": "Z", "S": "IS"}
+    assert found["rz"]["parameters"]["segments"] == 10 and found["rz"]["ports"] == {"A": "Z", "B": "VSS"}
+    assert found["xqd"]["parameters"] == {"count": 1, "nx": 1}
+
+
+def test_startup_of_the_core_is_drawable():
+    print("the start-up switch as acaprim.amp.core writes it")
+    found = amp_layout.startup_devices("\n".join(amp_core.startup()))
+    print(f"  {sorted(found)}")
+    assert found["xmi"]["ports"]["S"] == "IS"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMD DC DC VREG VREG sg13_hv_pmos w=4u", "XMD DC DC VREG VREG sg13_hv_pmos w=4.2u", "sizes differ"),
+    ("XMZ Z DC VREG VREG sg13_hv_pmos w=4u", "XMZ Z DC VREG VREG sg13_hv_pmos w=4.2u", "sizes differ"),
+    ("XMZ Z DC VREG VREG", "XMZ Z Z VREG VREG", "diode and its copy"),
+    ("XMI IN Z IS IS", "XMI IN Z IS VREG", "bulk to its source"),
+    ("XRZ3 ", "XRZ13 ", "segments XRZ1 to XRZN"),
+    ("XRDB2 RDB_1 VSS VSS rppd w=0.5u", "XRDB2 RDB_1 VSS VSS rppd w=0.6u", "equal rppd segments"),
+    ("XRDT2 RDT_1 RDT_2", "XRDT2 RDT_9 RDT_2", "series"),
+    ("XQD DC DB DE VSS npn13G2 Nx=1", "XQD DC DB DE VSS npn13G2 Nx=1 le=1u", "Nx only"),
+    ("XMI IN Z IS IS", "XMX IN Z IS IS", "no XMI"),
+    ("l=0.4u", "l=0.4", "not in um"),
+])
+def test_startup_mismatch_fails(old, new, message):
+    print(f"netlist with {new!r} for {old!r}")
+    assert old in STARTUP
+    with pytest.raises(amp_layout.LayoutError, match=message) as raised:
+        amp_layout.startup_devices(STARTUP.replace(old, new, 1))
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("width, good", [("40u", True), ("40.04u", False)])
+def test_switch_finger_limit(width, good):
+    print(f"XMI w={width} in 4 fingers, at most 10 um each")
+    text = STARTUP.replace("XMI IN Z IS IS sg13_hv_pmos w=40u", f"XMI IN Z IS IS sg13_hv_pmos w={width}")
+    if good:
+        assert amp_layout.startup_devices(text)["xmi"]["parameters"]["width"] == float(width[:-1]) / 4
+        return
+    with pytest.raises(params.ParameterError) as raised:
+        amp_layout.startup_devices(text)
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("name, key, value", [("mirror", "width", 4.0), ("mirror", "fingers", 2), ("xmi", "length", 0.45),
+                                              ("rz", "segments", 9), ("xqd", "nx", 2)])
+def test_drawn_against_netlist(name, key, value):
+    print(f"{name} drawn with {key}={value}")
+    instances = amp_layout._instances(STARTUP)
+    found = amp_layout.startup_devices(STARTUP)
+    found[name]["parameters"][key] = value
+    with pytest.raises(amp_layout.LayoutError, match=f"{name}: the primitive draws") as raised:
+        amp_layout._check_drawn(found, instances)
+    print(f"  {raised.value}")
+
+
 # the core
 
 @pytest.fixture(scope="module")
@@ -170,24 +240,16 @@ def test_core_devices(core):
         for found in child.each_inst():
             kind = layout.cell(found.cell_index).basic_name()
             counts[kind] = counts.get(kind, 0) + found.size()
-    found = design["devices"]
+    found, startup = design["devices"], design["startup"]
     rppd = sum(item["segments"] + 2 for name, item in found.items() if name in ("rf", "rl", "re1", "rp", "rc2", "rg"))
-    expected = {"npn13G2": 6, "rppd": rppd, "cmim": found["cb2"]["count"] + found["cg"]["count"], "nmos": found["sink"]["ratio"] + 1 + 2}
+    rppd += sum(startup[name.lower()]["parameters"]["segments"] + 2 for name in amp_layout.STARTUP_RESISTORS)
+    expected = {"npn13G2": 9, "rppd": rppd, "cmim": found["cb2"]["count"] + found["cg"]["count"], "nmos": found["sink"]["ratio"] + 1 + 2,
+                "pmosHV": 4 + 2 + 1}
     print(f"devices drawn {counts}, expected {expected}")
     for kind, count in expected.items():
         assert counts.get(kind) == count
     lines = [line for line in (folder / "spice" / "wideband_core.spice").read_text().splitlines() if line.startswith("X")]
     assert lines == [line for line in design["netlist"].splitlines() if line.startswith("X")]
-
-
-def test_core_own_checks(core):
-    folder, _ = core
-    print("own checks on wideband_core (LU.b takes about a minute and a half)")
-    cell, results = check_file(folder / "gds" / "wideband_core.gds", folder / "checks")
-    failed = [result for result in results if not result.passed]
-    for result in results:
-        print(f"  {result.line(cell.name)}")
-    assert results and not failed
 
 
 def test_core_plan_needs_netlist():

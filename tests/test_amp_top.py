@@ -7,7 +7,6 @@ import klayout.db as db
 import pytest
 
 from acaprim.amp import amp_layout
-from acaprim.checks import check_file
 from acaprim.layout import base
 from conftest import ROOT, kit_environment
 from readback import Readback
@@ -15,6 +14,9 @@ from readback import Readback
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import amp_top_cases as cases  # noqa: E402
 
+
+# The own checks, the kit's DRC and LVS of the whole amplifier, which holds this cell, run in CI on build/
+# (make checks and signoff/amplifier_layout.toml), so they are not repeated here.
 
 def ring_faults(layout, top):
     """Layers of the top cell's own ptap ring that do not make one closed loop around every child."""
@@ -132,9 +134,3 @@ def test_ring_closed(amp):
     assert faults == []
 
 
-def test_own_checks(amp):
-    print("own checks on wideband_amp (LU.b takes a few minutes on the whole cell)")
-    cell, results = check_file(amp / "gds" / "wideband_amp.gds", amp / "checks")
-    for result in results:
-        print(f"  {result.line(cell.name)}")
-    assert results and all(result.passed for result in results)

@@ -12,7 +12,6 @@ import pytest
 
 from acaprim import tech
 from acaprim.amp import regulator, regulator_layout
-from acaprim.checks import check_file
 from conftest import ROOT, kit_environment
 from readback import Readback
 
@@ -20,6 +19,9 @@ CASES = ROOT / "tests/cases/regulator_layout_edits.toml"
 # a placement this tight puts neighbouring guard rings closer than the kit allows
 TIGHT_CHANNEL_UM = 0.1
 
+
+# The own checks, the kit's DRC and LVS of the whole amplifier, which holds this cell, run in CI on build/
+# (make checks and signoff/amplifier_layout.toml), so they are not repeated here.
 
 def netlist_lines():
     return regulator_layout.device_lines(regulator.netlist())
@@ -434,22 +436,3 @@ def test_routed_circuit(routed):
     assert {entry["devices"] for entry in lists["guarded"]} == {"pmosHV", "nmosHV", "npn13G2"}
 
 
-def test_routed_own_checks(routed):
-    print("own checks on the routed regulator (about half a minute)")
-    cell, results = check_file(routed / "build/gds/wideband_regulator.gds", routed / "build/checks")
-    for result in results:
-        print(f"  {result.line(cell.name)}")
-    assert results and all(result.passed for result in results)
-
-
-def test_routed_drc_and_lvs(routed):
-    (routed / "signoff").mkdir(exist_ok=True)
-    (routed / "signoff/regulator.toml").write_text(CONFIGURATION)
-    done = subprocess.run(["signoff", "run", "signoff/regulator.toml", "--only", "drc,lvs"], cwd=routed, env=os.environ,
-                          capture_output=True, text=True, timeout=900)
-    print(done.stdout.strip())
-    report = routed / "build/signoff/regulator/report.json"
-    if not report.exists():
-        pytest.fail(f"signoff wrote no report in {routed}")
-    checks = json.loads(report.read_text())["checks"]
-    assert {name: checks[name]["status"] for name in ("drc", "lvs")} == {"drc": "pass", "lvs": "pass"}

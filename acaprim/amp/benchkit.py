@@ -19,8 +19,9 @@ CELL = "wideband_amp"
 DUT = f"Xdut IN OUT VCC VSS VSSR {CELL}"
 PORTS = ("IN", "OUT", "VCC", "VSS", "VSSR")
 
-# reference: the diode-connected PMOS of the regulator
-REFERENCE = "xdut.xreg.xmr1"
+# reference: the diode-connected PMOS of the regulator, on the net P from VCC. An extracted netlist is flat, with
+# its devices renumbered finger by finger, so the reference is found by its nets rather than by its name.
+REFERENCE_NET = "xreg_p"
 REFERENCE_FLOOR = 0.5
 
 # ideal parts of the testbench
@@ -229,11 +230,38 @@ def devices(text, top=CELL):
     return found
 
 
-def reference_device(found):
-    """The reference's diode-connected PMOS."""
-    matches = [device for device in found if device.path == REFERENCE]
-    if len(matches) != 1 or matches[0].model != "sg13_hv_pmos":
-        raise BenchError(f"the netlist holds no sg13_hv_pmos {REFERENCE}")
+def plain(name):
+    """A device path or net as the schematic names it below the DUT, the same for the schematic and an extraction:
+    xdut.xreg.p and xdut.xreg_p__a_3898_35012t12 are both xreg_p."""
+    name = name.lower().removeprefix("xdut.").replace(".", "_")
+    return name.split("__", 1)[0]
+
+
+def reference_devices(found):
+    """The reference's diode PMOS: every sg13_hv_pmos finger between VCC and P. Extraction names either end of a
+    finger its drain; the PSP model's ids keeps its sign either way, so the fingers simply add."""
+    matches = [device for device in found if device.model == "sg13_hv_pmos"
+               and {plain(device.nets[0]), plain(device.nets[2])} == {REFERENCE_NET, "vcc"}]
+    if not matches:
+        raise BenchError(f"the netlist holds no sg13_hv_pmos between VCC and {REFERENCE_NET}, the reference")
+    return matches
+
+
+def reference_current(found):
+    """The ngspice expression of the reference current, summed over its fingers."""
+    return " + ".join(device.current for device in reference_devices(found))
+
+
+def reference_total(values, found):
+    """The reference current from the values (numbers or waveforms) of each finger's current."""
+    return sum(values[device.current.lower()] for device in reference_devices(found))
+
+
+def device_named(found, path, kind):
+    """The one device of a kind whose schematic path (xdut.xcore.xq2) survives extraction."""
+    matches = [device for device in found if plain(device.path) == plain(path) and device.kind == kind]
+    if len(matches) != 1:
+        raise BenchError(f"the netlist holds {len(matches)} {kind} devices named {plain(path).upper()}, not one")
     return matches[0]
 
 
@@ -298,7 +326,7 @@ def dut():
     found_setup = setup()
     text = found_setup.netlist.read_text()
     found = devices(text)
-    return Dut(found_setup, text, found, reference_amps(text), reference_device(found).current)
+    return Dut(found_setup, text, found, reference_amps(text), reference_current(found))
 
 
 # operating point
@@ -396,7 +424,7 @@ def ramp_vectors(found):
     nodes.update(("vcc", "xdut.vreg"))
     nodes.discard("0")
     voltages = [f"v({node})" for node in sorted(nodes)]
-    return voltages + ["i(vvcc)", reference_device(found).current]
+    return voltages + ["i(vvcc)"] + [device.current for device in reference_devices(found)]
 
 
 def cache_folder(setup):

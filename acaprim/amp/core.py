@@ -52,7 +52,7 @@ def startup(values=None):
 
     # Only the switch's drain is on IN. Its source resistor stays off the input, where it would add noise.
     add(parts.rppd("RI", "VREG", "IS", values.source_ohm, 1.0))
-    add(["XMI IN Z IS VREG sg13_hv_pmos w=40u l=0.4u ng=4"])
+    add(["XMI IN Z IS IS sg13_hv_pmos w=40u l=0.4u ng=4"])
     return lines
 
 

@@ -1,5 +1,6 @@
 """Layout of the wideband amplifier core"""
 
+import collections
 import json
 import math
 import pathlib
@@ -14,7 +15,10 @@ sys.path.insert(0, str(ROOT))
 from acaprim import spice, tech  # noqa: E402
 from acaprim.amp import parts  # noqa: E402
 from acaprim.layout import base, cmim_array, guard_ring, route  # noqa: E402
+from acaprim.layout import mos_array as mos_array_module, mos_mirror as mos_mirror_module  # noqa: E402
+from acaprim.layout import npn_array as npn_array_module, rppd_array as rppd_array_module  # noqa: E402
 from acaprim.layout.mos_array import mos_array  # noqa: E402
+from acaprim.layout.mos_mirror import DEVICES as MOS_DEVICES, mos_mirror  # noqa: E402
 from acaprim.layout.mos_pair import mos_pair  # noqa: E402
 from acaprim.layout.npn_array import npn_array  # noqa: E402
 from acaprim.layout.rppd_array import rppd_array  # noqa: E402
@@ -39,13 +43,160 @@ RING_MARGIN_UM = 4.0
 RING_WIDTH_UM = 2.0
 PORT_PAD_UM = 4.0
 
+# the start-up switch's own parts sit closer together than the RF path's
+STARTUP_GAP_UM = 5.0
+# XMI stands this far below RF, so that its drain reaches IN at RF's far head in a few um
+SWITCH_GAP_UM = 2.0
+# XMI conducts only while VREG rises. Its array is sized for 0.7 mA, the most its four 0.16 um strips
+# carry as DC, and the start-up transient may exceed that.
+SWITCH_MILLIAMPS = 0.7
+STARTUP_RESISTORS = ("RDT", "RDB", "RDE", "RZ", "RI")
+RF_PATH = ("q1", "q2", "rf", "rl", "re1", "rp", "rc2")
+# clear of the rppd straps, which reach 1.5 um beyond their cells
+FENCE_MARGIN_UM = 3.0
+
 # Route widths (um) at 2 mA/um on Metal3 and Metal4 (process specification, 2.15), for the sizing's
 # worst corner: 5.6 mA in Q1, 5.2 mA in Q2, 1.8 mA of level shift and 7.0 mA in the sink.
-WIDTH = {"signal": 0.5, "shift": 1.2, "C1": 3.0, "E1": 3.0, "C2": 3.0, "CB2": 4.0, "OUT": 4.0, "VREG": 3.0, "VSS": 3.0, "sink": 4.0}
+WIDTH = {"signal": 0.5, "shift": 1.2, "C1": 3.0, "E1": 3.0, "C2": 3.0, "CB2": 4.0, "OUT": 4.0, "VREG": 3.0, "VSS": 3.0, "sink": 4.0, "switch": 1.0}
+
+
+class LayoutError(ValueError):
+    """A netlist line that the core's primitives cannot draw as written."""
 
 
 def _value(line, key):
     return float(re.search(rf"\b{key}=([0-9.eE+-]+)u", line).group(1))
+
+
+def _instances(text):
+    """Every instance line of the netlist as its name, nets, model and sizes."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        nets = [word for word in words[1:] if "=" not in word]
+        found[words[0]] = (nets[:-1], nets[-1], sizes)
+    return found
+
+
+def _micron(sizes, key):
+    value = sizes.get(key, "")
+    if not value.endswith("u"):
+        raise LayoutError(f"size {key}={value!r} is not in um")
+    return float(value[:-1])
+
+
+def _chain(instances, name):
+    """The rppd segments X{name}1, X{name}2 and so on as one series rppd_array, with its end nets."""
+    numbered = {}
+    for key in instances:
+        match = re.fullmatch(rf"X{name}(\d+)", key)
+        if match:
+            numbered[int(match.group(1))] = instances[key]
+    if sorted(numbered) != list(range(1, len(numbered) + 1)) or not numbered:
+        raise LayoutError(f"{name}: expected segments X{name}1 to X{name}N, found {sorted(numbered)}")
+    segments = [numbered[index] for index in sorted(numbered)]
+    sizes = {(_micron(found[2], "w"), _micron(found[2], "l")) for found in segments}
+    if {found[1] for found in segments} != {"rppd"} or len(sizes) != 1:
+        raise LayoutError(f"{name}: rppd_array draws equal rppd segments only")
+    if any(found[0][2] != "VSS" for found in segments):
+        raise LayoutError(f"{name}: rppd_array ties every segment's bulk to VSS")
+    for first, second in zip(segments, segments[1:]):
+        if first[0][1] != second[0][0]:
+            raise LayoutError(f"{name}: segments are not joined in series")
+    (width, length), = sizes
+    parameters = dict(width=width, segments=len(segments), length=length, connection="series")
+    return dict(parameters=parameters, ports={"A": segments[0][0][0], "B": segments[-1][0][1]})
+
+
+def _model(model):
+    flavour, polarity = model[:7], model[8:]
+    if (flavour, polarity) not in MOS_DEVICES:
+        raise LayoutError(f"{model} is no MOS that the primitives draw")
+    return flavour, polarity
+
+
+def _merged(lines, ports=None):
+    """Devices as LVS compares them: shorted dummies dropped, parallel MOS widths added and rppd segments counted by size."""
+    ports = ports or {}
+    found = collections.Counter()
+    for line in lines:
+        words = line.split()
+        sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        nets = [ports.get(word, word) for word in words[1:] if "=" not in word]
+        model, nets = nets[-1], nets[:-1]
+        if len(set(nets[:-1])) == 1:
+            continue
+        if model.startswith("sg13_"):
+            drain, gate, source, bulk = nets
+            found[model, frozenset((drain, source)), gate, bulk, _micron(sizes, "l")] += round(_micron(sizes, "w"), 6)
+        elif model == "rppd":
+            found[model, _micron(sizes, "w"), _micron(sizes, "l")] += 1
+        else:
+            found[model, tuple(nets), tuple(sorted(sizes.items()))] += 1
+    return found
+
+
+def _check_drawn(found, instances):
+    """Compare every start-up primitive's own schematic with the netlist lines that it stands for."""
+    schematics = {
+        "xqd": (lambda parameters: npn_array_module.schematic("xqd", **parameters), ["XQD"]),
+        "mirror": (lambda parameters: mos_mirror_module.schematic("mirror", **parameters)[0], ["XMD", "XMZ"]),
+        "xmi": (lambda parameters: mos_array_module.schematic("xmi", **parameters)[0], ["XMI"]),
+    }
+    for name in STARTUP_RESISTORS:
+        members = [key for key in instances if re.fullmatch(rf"X{name}\d+", key)]
+        schematics[name.lower()] = (lambda parameters: rppd_array_module.schematic("r", **parameters)[0], members)
+    for name, (draw, members) in schematics.items():
+        entry = found[name]
+        drawn = _merged(draw(entry["parameters"]).lines, entry["ports"] | {"VSS": "VSS"})
+        wanted = _merged(" ".join([key, *instances[key][0], instances[key][1], *(f"{size}={value}" for size, value in instances[key][2].items())])
+                         for key in members)
+        if drawn != wanted:
+            raise LayoutError(f"{name}: the primitive draws {dict(drawn)}, the netlist has {dict(wanted)}")
+
+
+def startup_devices(text):
+    """The start-up switch's primitives, each checked against its lines of the netlist."""
+    instances = _instances(text)
+    missing = [name for name in ("XQD", "XMD", "XMZ", "XMI") if name not in instances]
+    if missing:
+        raise LayoutError(f"the netlist has no {', '.join(missing)}")
+    found = {name.lower(): _chain(instances, name) for name in STARTUP_RESISTORS}
+
+    # detector
+    nets, model, sizes = instances["XQD"]
+    if model != "npn13G2" or set(sizes) != {"Nx"}:
+        raise LayoutError(f"XQD: expected an npn13G2 with Nx only, found {model} {sizes}")
+    found["xqd"] = dict(parameters=dict(count=1, nx=int(sizes["Nx"])), ports={"C": nets[0], "B": nets[1], "E": nets[2], "VSS": nets[3]})
+
+    # 1:1 mirror drawn ABBA, so each side is two units of half the width
+    (reference, gate, source, bulk), model, sizes = instances["XMD"]
+    (output, copy_gate, copy_source, copy_bulk), copy_model, copy_sizes = instances["XMZ"]
+    if not (reference == gate == copy_gate and source == bulk == copy_source == copy_bulk and model == copy_model):
+        raise LayoutError("XMD and XMZ: expected a diode and its copy with sources and bulks on one net")
+    if sizes != copy_sizes:
+        raise LayoutError(f"XMD and XMZ: sizes differ, {sizes} and {copy_sizes}")
+    flavour, polarity = _model(model)
+    fingers = int(sizes["ng"])
+    width = round(_micron(sizes, "w") / fingers / 2, 6)
+    found["mirror"] = dict(parameters=dict(flavour=flavour, polarity=polarity, width=width, length=_micron(sizes, "l"), fingers=fingers, ratio=1),
+                           ports={"REF": reference, "OUT": output, "S": source})
+
+    # switch
+    (drain, gate, source, bulk), model, sizes = instances["XMI"]
+    flavour, polarity = _model(model)
+    if polarity != "pmos" or bulk != source:
+        raise LayoutError(f"XMI: a mos_array ties a pmos bulk to its source ({source}), not to {bulk}")
+    fingers = int(sizes["ng"])
+    width = round(_micron(sizes, "w") / fingers, 6)
+    found["xmi"] = dict(parameters=dict(flavour=flavour, polarity=polarity, width=width, length=_micron(sizes, "l"), fingers=fingers,
+                                        milliamps=SWITCH_MILLIAMPS),
+                        ports={"D": drain, "G": gate, "S": source})
+    _check_drawn(found, instances)
+    return found
 
 
 def plan(result):
@@ -55,7 +206,8 @@ def plan(result):
     handed to the layout as JSON.
     """
     from acaprim.amp import core
-    return {"devices": devices(result), "netlist": core.netlist(result)}
+    netlist = core.netlist(result)
+    return {"devices": devices(result), "startup": startup_devices(netlist), "netlist": netlist}
 
 
 def devices(result):
@@ -86,23 +238,24 @@ def schematic(text):
         if line.startswith(".ends"):
             break
         circuit.add(line)
-    circuit.lists = {"guarded": [{"devices": "npn13G2", "ring": "ptap"}, {"devices": "nmos", "ring": "ptap"}]}
+    circuit.lists = {"guarded": [{"devices": "npn13G2", "ring": "ptap"}, {"devices": "nmos", "ring": "ptap"},
+                                 {"devices": "pmosHV", "ring": "ntap"}]}
     return circuit
 
 
 class Floor:
-    """Instances placed by their bounding boxes, optionally mirrored about the x axis."""
+    """Instances placed by their bounding boxes."""
 
     def __init__(self, layout, top):
         self.layout, self.top = layout, top
         self.instances = {}
 
-    def put(self, name, cell, left, bottom, mirror=False):
-        box = cell.dbbox()
-        if mirror:
-            trans = db.DTrans(db.DTrans.M0, db.DVector(left - box.left, bottom + box.top))
-        else:
-            trans = db.DTrans(db.DVector(left - box.left, bottom - box.bottom))
+    def put(self, name, cell, left, bottom, mirror=False, flip=False):
+        """Place a cell with its box's lower left corner at (left, bottom), mirrored about x, flipped about y or both."""
+        turn = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0, (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}
+        rotation = turn[mirror, flip]
+        box = db.DTrans(rotation, db.DVector()) * cell.dbbox()
+        trans = db.DTrans(rotation, db.DVector(left - box.left, bottom - box.bottom))
         instance = self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         self.instances[name] = instance
         return instance
@@ -123,6 +276,17 @@ class Floor:
         if not hits:
             raise RuntimeError(f"{child.name}: no {layer} under ({x:g}, {y:g})")
         return min(hits, key=lambda found: found.area())
+
+
+class FencedRouter(route.Router):
+    """A router whose wires stay out of a region (database units)."""
+
+    def __init__(self, layout, cell, area, fence):
+        super().__init__(layout, cell, area)
+        self.fence = fence
+
+    def blocked(self, own, layer, half_width):
+        return super().blocked(own, layer, half_width) | self.grid.cover(self.fence, half_width, self.dbu)
 
 
 def _strap(layout, top, head, outward):
@@ -173,6 +337,14 @@ def core_layout(layout, result):
     if sink["ratio"] % 2:
         cells["unit"] = mos_array(layout, f"{NAME}_sink_unit", milliamps=0.1, **unit_size)[0]
 
+    # draw the start-up switch
+    startup = design["startup"]
+    for name in (name.lower() for name in STARTUP_RESISTORS):
+        cells[name] = rppd_array(layout, f"{NAME}_{name}", **startup[name]["parameters"])[0]
+    cells["xqd"] = npn_array(layout, f"{NAME}_xqd", **startup["xqd"]["parameters"])[0]
+    cells["mirror"] = mos_mirror(layout, f"{NAME}_mirror", **startup["mirror"]["parameters"])[0]
+    cells["xmi"] = mos_array(layout, f"{NAME}_xmi", **startup["xmi"]["parameters"])[0]
+
     # place the sink row at the bottom
     size = {name: cell.dbbox() for name, cell in cells.items()}
     floor.put("sink", cells["sink"], 0, 0)
@@ -202,6 +374,22 @@ def core_layout(layout, result):
     if "cb2b" in cells:
         floor.put("cb2b", cells["cb2b"], floor.box("cb2a").right + GAP_UM, row)
 
+    # XMI under RF with its drain trunk below RF's far head, and RI beside its source trunk
+    floor.put("xmi", cells["xmi"], 0, base.snap(floor.box("rf").bottom - SWITCH_GAP_UM - size["xmi"].height()), flip=True)
+    far_head = floor.pin("rf", "B", "Metal1")
+    drain = floor.pin("xmi", "D", "Metal4")
+    floor.instances["xmi"].transform(db.DTrans(db.DVector(base.snap(far_head.x - drain.x), 0)))
+    floor.put("ri", cells["ri"], floor.box("xmi").right + STARTUP_GAP_UM, base.snap(floor.box("xmi").center().y - size["ri"].height() / 2))
+
+    # the detector right of CG: the resistors in one row, XQD and the mirror over them
+    left = floor.box("cg").right + GAP_UM
+    for name, mirror in (("rz", True), ("rdt", False), ("rdb", True), ("rde", True)):
+        floor.put(name, cells[name], left, 0, mirror=mirror)
+        left = floor.box(name).right + STARTUP_GAP_UM
+    row = max(floor.box(name).top for name in ("rz", "rdt", "rdb", "rde")) + STARTUP_GAP_UM
+    floor.put("mirror", cells["mirror"], floor.box("rz").left, row)
+    floor.put("xqd", cells["xqd"], floor.box("mirror").right + STARTUP_GAP_UM, row)
+
     # bring Q1's and Q2's bases and collectors out of their emitter plates on Metal2
     pins = {}
     q1, q2 = floor.pin("q1", "C", "Metal1"), floor.pin("q2", "B", "Metal1")
@@ -211,7 +399,7 @@ def core_layout(layout, result):
     base.box(layout, top, "Metal2", bridge.left, bridge.bottom, bridge.right, bridge.top)
     middle = (floor.box("q1").top + floor.box("q2").bottom) / 2
     pins["C1"] = route.Pin("Metal2", base.snap(bridge.center().x), base.snap(middle), "C1 bridge")
-    for name, label, sign, net in (("q1", "B", -1, "IN"), ("q2", "C", 1, "C2")):
+    for name, label, sign, net in (("q1", "B", -1, "IN"), ("q2", "C", 1, "C2"), ("xqd", "B", -1, "xqd.B"), ("xqd", "C", 1, "xqd.C")):
         point = floor.pin(name, label, "Metal1")
         plate = floor.metal(name, "Metal2", point.x, point.y)
         ring = floor.box(name)
@@ -221,7 +409,7 @@ def core_layout(layout, result):
         pins[net] = route.Pin("Metal2", base.snap(tab.center().x), base.snap(edge - sign * TAB_REACH_UM / 3), f"{name}.{label} tab")
 
     # strap every rppd head that a route lands on
-    for name in ("rf", "rl", "re1", "rp", "rc2", "rg"):
+    for name in ("rf", "rl", "re1", "rp", "rc2", "rg") + tuple(name.lower() for name in STARTUP_RESISTORS):
         for label in ("A", "B"):
             point = floor.pin(name, label, "Metal1")
             head = floor.metal(name, "Metal1", point.x, point.y)
@@ -320,12 +508,50 @@ def core_layout(layout, result):
             Net("NG", [pin("unit", "G", "Metal3"), pin("sink", "GB", "Metal2")], WIDTH["signal"]),
             Net("VSS", [pin("unit", "S", "Metal4"), pin("sink", "S", "Metal3")], WIDTH["signal"]),
         ]
-    ground = [pin(name, "VSS", "Metal1") for name in ("q1", "q2", "rf", "rl", "re1", "rp", "rc2", "rg", "sink", "unit") if name in floor.instances]
+
+    # the start-up switch, joined to the core's VREG where it is nearest
+    layers = {"xqd": {"E": "Metal5", "VSS": "Metal1"}, "mirror": {"REF": "Metal2", "OUT": "Metal2", "S": "TopMetal1"},
+              "xmi": {"D": "Metal4", "G": "Metal3", "S": "Metal4"}}
+    joined, ground = {}, []
+    for name, entry in startup.items():
+        for label, net in entry["ports"].items():
+            if f"{name}.{label}" in pins:
+                found = pins[f"{name}.{label}"]
+            else:
+                point = pin(name, label, layers[name][label])
+                # the mirror's rail is stacked, and the router reaches it on Metal3
+                found = route.Pin("Metal3", point.x, point.y, point.name) if point.layer == "TopMetal1" else point
+            if net == "VSS":
+                ground.append(found)
+            else:
+                joined.setdefault(net, []).append(found)
+    if len(joined.get("IN", [])) != 1 or "VREG" not in joined or set(joined) & {"OUT", "C1", "C2", "E1", "NBIAS", "NG"}:
+        raise LayoutError(f"start-up switch: expected XMI's drain alone on IN, a VREG pin and no RF net, found {sorted(joined)}")
+    nets.insert(2, Net("IN", joined.pop("IN") + [pins["rf.B"]], WIDTH["signal"]))
+    switch = [Net("VREG", [pins["rc2.A"]] + joined.pop("VREG"), WIDTH["switch"]), Net("IS", joined.pop("IS"), WIDTH["switch"])]
+    switch += [Net(net, found, WIDTH["signal"]) for net, found in joined.items()]
+    switch += [Net("VSS", [found, ring_pin(found.x, found.y)], 1.0) for found in ground]
+    grounded = ("q1", "q2", "rf", "rl", "re1", "rp", "rc2", "rg", "sink", "unit") + tuple(name.lower() for name in STARTUP_RESISTORS)
+    ground = [pin(name, "VSS", "Metal1") for name in grounded if name in floor.instances]
     ground += [pins[f"{name}.MINUS"] for name in ("cb2a", "cb2b", "cg") if f"{name}.MINUS" in pins]
-    for ground_pin in ground:
-        nets.append(Net("VSS", [ground_pin, ring_pin(ground_pin.x, ground_pin.y)], 1.0))
     area = (inside[0], inside[1], inside[2], inside[3])
     route.route(layout, top, nets, area)
+
+    # keep the start-up switch's wires off the RF path and its straps, and off OUT between RF and its pad,
+    # leaving XMI open to them
+    fence = db.DBox()
+    for name in RF_PATH:
+        fence += floor.box(name)
+    pad = db.DBox(*ports["OUT"], *ports["OUT"]).enlarged(PORT_PAD_UM / 2, PORT_PAD_UM / 2)
+    output = db.DBox(fence.right, floor.box("rf").bottom, pad.right, fence.top)
+    keep_out = db.Region()
+    for box in (fence, output):
+        keep_out.insert(box.enlarged(FENCE_MARGIN_UM, FENCE_MARGIN_UM).to_itype(layout.dbu))
+    keep_out -= db.Region(floor.box("xmi").to_itype(layout.dbu))
+    router = FencedRouter(layout, top, area, keep_out)
+    for net in switch:
+        router.route(net)
+    route.route(layout, top, [Net("VSS", [found, ring_pin(found.x, found.y)], 1.0) for found in ground], area)
     return top, circuit
 
 

@@ -861,8 +861,15 @@ def regulator_layout(layout, regulator=None):
     # would otherwise run over the tracks of a group whose pins are not reached yet.
     router = route.Router(layout, top, (inside.left, inside.bottom, inside.right, inside.top))
     reached = [route.Net(net.name, [_reach(router, net, item) for item in net.pins], net.width) for net in routed]
+
+    # VSS keeps out from under CREG, whose bottom plate is VSSR, so that the two returns couple as little as they can
+    creg = db.Region(boxes["reg_creg"].to_itype(layout.dbu))
+    plain_blocked = router.blocked
     for net in reached:
+        if net.name == "VSS":
+            router.blocked = lambda own, layer, half, plain=plain_blocked: plain(own, layer, half) | router.grid.cover(creg, half, router.dbu)
         router.route(net)
+        router.blocked = plain_blocked
 
     # CREG's top plates to the drain trunk on TopMetal1, with a stack down onto the trunk
     metals = Metals(layout, top)

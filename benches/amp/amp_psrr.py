@@ -84,10 +84,7 @@ def main():
     dut = benchkit.dut()
     setup, found, typical = dut.setup, dut.devices, dut.typical
     reference = dut.reference
-    q2 = [device for device in found if device.path == Q2 and device.kind == "hbt"]
-    if not q2:
-        raise BenchError(f"the core holds no npn13G2 {short(Q2)}")
-    collector = q2[0].current
+    collector = benchkit.device_named(found, Q2, "hbt").current
 
     # run the ripple with each link, S21 on the same set-up, then one tone
     control = [*benchkit.op_control([reference, collector]),
@@ -134,10 +131,6 @@ def main():
     bench.figure("ac_min_10ohm_db", results[LOW_LINK_OHM][0])
     bench.figure("i_q2_ma", 1e3 * values[collector])
     bench.figure("s21_1g_db", float(np.atleast_1d(s21)[0]))
-
-
-def short(path):
-    return path.removeprefix("xdut.").upper()
 
 
 if __name__ == "__main__":

@@ -22,7 +22,7 @@ LOW, HIGH = 10e6, 40e9
 BAND = "dec 10 10meg 100g"
 SPOT_TABLE = "noise_5g.txt"
 BAND_TABLE = "noise_band.txt"
-# the core's level-shift pull-up
+# the core's level-shift pull-up, from VREG into IN
 PULLUP = "xdut.xcore.xrp"
 
 
@@ -45,11 +45,20 @@ def pullup_share_db(input_density, output_density, pullup_densities, source_ohms
     return total - without
 
 
+def is_pullup(device):
+    """A segment of RP: named so in the schematic, or in an extraction, whose devices are renumbered, between VREG
+    and IN or on one of RP's own inner nets."""
+    ends = {benchkit.plain(net) for net in device.nets[:2]}
+    inner = benchkit.plain(PULLUP).removeprefix("xcore_x")
+    return (benchkit.plain(device.path).startswith(benchkit.plain(PULLUP)) or ends == {"vreg", "in"}
+            or any(end.startswith(f"xcore_{inner}_") for end in ends))
+
+
 def main():
     dut = benchkit.dut()
     setup, found, typical = dut.setup, dut.devices, dut.typical
     reference = dut.reference
-    pullups = [device for device in found if device.kind == "rppd" and device.path.startswith(PULLUP)]
+    pullups = [device for device in found if device.kind == "rppd" and is_pullup(device)]
     if not pullups:
         raise BenchError(f"the core holds no rppd {PULLUP.split('.')[-1].upper()}*, the level-shift pull-up")
     contributions = [f"onoise_n.{device.path}.nr1" for device in pullups]

@@ -102,7 +102,6 @@ def node_values(values):
 def main():
     dut = benchkit.dut()
     setup, found, typical = dut.setup, dut.devices, dut.typical
-    reference = dut.reference.lower()
     hbts = [device for device in found if device.kind == "hbt"]
     lvs = [device for device in found if device.kind == "lv"]
     resistors = [device for device in found if device.kind == "rppd"]
@@ -113,9 +112,10 @@ def main():
     # read the operating point, the reference first
     vectors = benchkit.ramp_vectors(found) + [device.current for device in hbts + resistors]
     ops = {vector.lower(): value for vector, value in benchkit.operating_point(setup, "soa_op", vectors).items()}
-    ratio = benchkit.reference_ratio(ops[reference], typical)
+    reference = benchkit.reference_total(ops, found)
+    ratio = benchkit.reference_ratio(reference, typical)
     bench.figure("ref_ratio", ratio)
-    benchkit.check_reference(ops[reference], typical)
+    benchkit.check_reference(reference, typical)
     quiescent = node_values(ops)
     ramps = benchkit.shared_ramps(setup, found, ops, "soa")
     sweeps = {name: (waveforms["time"], node_values(waveforms)) for name, waveforms in ramps.items()}

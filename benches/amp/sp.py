@@ -71,7 +71,14 @@ def main():
     peak = int(np.argmax(gain))
     print(f"sp: S21 peaks at {gain[peak]:.3f} dB at {data.frequency[peak] / 1e9:.4g} GHz", flush=True)
     bench.figure("s21_1g_db", sparams.s21_db_at(data, GAIN_AT))
-    bench.figure("bw3db_ghz", sparams.s21_bandwidth(data) / 1e9)
+    # A gain that never falls 3 dB below its peak within the sweep (an open feedback path, for one) has no
+    # bandwidth. The figure is then left out, so that its row fails on a missing value while the others are judged.
+    try:
+        bandwidth = sparams.s21_bandwidth(data)
+    except sweep.MeasurementError as error:
+        print(f"sp: no bandwidth, so bw3db_ghz is not printed: {error}", flush=True)
+    else:
+        bench.figure("bw3db_ghz", bandwidth / 1e9)
 
     # compare S21 with 2 Vout/Vs of the terminated copy
     worst, where = crosscheck_db(data.frequency, s21, table.vector("v(loadx)"))

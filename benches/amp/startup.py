@@ -82,16 +82,18 @@ def main():
     dut = benchkit.dut()
     setup, found, typical = dut.setup, dut.devices, dut.typical
     vectors = benchkit.ramp_vectors(found)
-    reference = dut.reference.lower()
 
     # check the operating point before the ramps
     ops = benchkit.operating_point(setup, "startup_op", vectors)
     ops = {vector.lower(): value for vector, value in ops.items()}
-    benchkit.check_reference(ops[reference], typical)
+    ops["reference"] = benchkit.reference_total(ops, found)
+    benchkit.check_reference(ops["reference"], typical)
     ramps = benchkit.shared_ramps(setup, found, ops, "startup")
+    for waveforms in ramps.values():
+        waveforms["reference"] = benchkit.reference_total(waveforms, found)
 
     # compare each ramp's end with the operating point
-    watched = {"reference current": (reference, 1.0), "VREG": ("v(xdut.vreg)", 1.0), "supply current": ("i(vvcc)", -1.0)}
+    watched = {"reference current": ("reference", 1.0), "VREG": ("v(xdut.vreg)", 1.0), "supply current": ("i(vvcc)", -1.0)}
     for name, *_ in benchkit.RAMPS:
         waveforms = ramps[name]
         for what, (vector, sign) in watched.items():

@@ -204,7 +204,7 @@ def main():
     text = setup.netlist.read_text()
     found = benchkit.devices(text)
     typical = benchkit.reference_amps(text)
-    reference = benchkit.reference_device(found).current
+    reference = benchkit.reference_current(found)
     netlist = setup.folder / "loop_netlist.spice"
     netlist.write_text(open_netlist(text))
 
