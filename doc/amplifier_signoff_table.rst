@@ -1,6 +1,6 @@
 .. Written by doc/signoff_table.py from signoff's values.csv; do not edit.
 
-.. list-table:: Amplifier rows on the schematic, signoff run signoff/receive_path.toml on commit ac66406, 445 s on 2 cores shared with other runs
+.. list-table:: Amplifier rows on the schematic, signoff run signoff/receive_path.toml on the sources of commit 9137d20, 395 s on 2 cores
    :header-rows: 1
 
    * - row
@@ -19,25 +19,25 @@
      - 13.07
    * - bandwidth
      - ≥ 10 GHz
-     - 25.07
-     - 21.32
-     - 18.9
-     - 33.37
-     - 28.88
+     - 24.85
+     - 21.14
+     - 18.72
+     - 33.13
+     - 28.67
    * - s21_crosscheck
      - ≤ 0.1 dB
-     - 1.829e-06
-     - 1.341e-06
-     - 2.837e-06
-     - 1.061e-06
-     - 1.258e-06
+     - 2.336e-06
+     - 1.618e-06
+     - 2.201e-06
+     - 1.311e-06
+     - 1.625e-06
    * - nf_5g
      - ≤ 5 dB
-     - 3.919
-     - 3.718
-     - 4.913
-     - 3.129
-     - 4.287
+     - 3.926
+     - 3.726
+     - 4.923
+     - 3.135
+     - 4.294
    * - k_min
      - ≥ 1
      - 1.158
@@ -47,11 +47,11 @@
      - 1.108
    * - det_max
      - ≤ 1
-     - 0.2341
-     - 0.2485
-     - 0.3198
+     - 0.217
+     - 0.2299
+     - 0.2993
      - 0.2473
-     - 0.2271
+     - 0.2115
    * - supply_current
      - ≤ 20 mA
      - 11.74 (worst of 10)
@@ -61,10 +61,10 @@
      - not run
    * - hbt_vce
      - ≤ 1.4 V
-     - 1.269
-     - 1.351
-     - 1.23
-     - 1.325
+     - 1.267
+     - 1.343
+     - 1.231
+     - 1.32
      - 1.196
    * - lv_terminal
      - ≤ 1.32 V
@@ -103,11 +103,11 @@
      - 1 (worst of 2)
    * - startup
      - ≤ 1000 ns
-     - 366.6
-     - 469.7
-     - 501.3
-     - 254.7
-     - 287.8
+     - 365.5
+     - 468
+     - 501.1
+     - 248.1
+     - 287.3
    * - s11_8g (stretch)
      - ≤ -10 dB
      - -18.75
@@ -117,18 +117,18 @@
      - -18.16
    * - op1db (stretch)
      - ≥ -3 dBm
-     - **-5.646**
-     - **-6.02**
-     - **-7.027**
-     - **-4.493**
-     - **-5.574**
+     - **-5.616**
+     - **-5.975**
+     - **-7.013**
+     - **-4.458**
+     - **-5.563**
    * - oip3 (stretch)
      - ≥ 5 dBm
-     - 9.043
-     - 9.167
-     - 6.415
-     - 11.35
-     - 8.378
+     - 8.997
+     - 9.134
+     - 6.345
+     - 11.34
+     - 8.358
    * - supply_current_corners
      - ≤ 20 mA
      - 11.57
@@ -139,7 +139,7 @@
    * - amp_psrr_ac
      - ≥ 20 dB
      - 21
-     - **19.42**
+     - **19.43**
      - 22.73
      - **19.55**
      - 22
