@@ -1,7 +1,6 @@
 """Write every primitive's GDS, SPICE subcircuit and check list into build/"""
 
 import importlib
-import json
 import pathlib
 import sys
 
@@ -13,10 +12,6 @@ from acaprim.layout import base  # noqa: E402
 
 
 def build(out, only=()):
-    folders = {kind: out / kind for kind in ("gds", "spice", "checks")}
-    for folder in folders.values():
-        folder.mkdir(parents=True, exist_ok=True)
-
     for module, table in sizes.PRIMITIVES.items():
         if not table:
             continue
@@ -27,9 +22,7 @@ def build(out, only=()):
             print(f"build: {name}", flush=True)
             layout = base.new_layout()
             cell, circuit = generator(layout, name, **parameters)
-            layout.write(str(folders["gds"] / f"{name}.gds"))
-            (folders["spice"] / f"{name}.spice").write_text(circuit.text())
-            (folders["checks"] / f"{name}.json").write_text(json.dumps(circuit.lists, indent=1) + "\n")
+            base.write_cell(layout, cell, circuit, out)
 
 
 if __name__ == "__main__":

@@ -23,6 +23,14 @@ def kit_environment():
                          "TMPDIR": tempfile.mkdtemp(prefix="acaprim_kit_")}
 
 
+def run_klayout(script, what):
+    """Run a KLayout script with the kit's PCells and return its output; a failed run fails the test."""
+    done = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit_environment(), capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"{what} failed:\n{done.stdout}\n{done.stderr}")
+    return done.stdout.strip()
+
+
 def build_cells(out, only=""):
     """Build the primitives whose names start with only (every one when empty) into out."""
     print(f"building {only or 'every primitive'} into {out}")

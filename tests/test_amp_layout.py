@@ -62,6 +62,24 @@ def test_detour(tmp_path):
     assert wire.bbox().top * tech.DBU_UM > wall.top
 
 
+def test_fence(tmp_path):
+    # the detour's only way round its wall is over the top; a fence there closes it, one below it is kept clear
+    layout, top, nets, wall, area = cases.detour()
+    router = route.Router(layout, top, area)
+    router.fence = db.Region(db.DBox(9, 8, 11, 15).to_itype(layout.dbu))
+    print("a fence over the only gap")
+    with pytest.raises(route.RouteError):
+        router.route(nets[0])
+    layout, top, nets, wall, area = cases.detour()
+    router = route.Router(layout, top, area)
+    fence = db.Region(db.DBox(2, -10, 18, -3).to_itype(layout.dbu))
+    router.fence = fence
+    router.route(nets[0])
+    wire = drawn(router, "A")
+    print(f"a fence below the pads: {(wire & fence).count()} wire polygons inside it")
+    assert (wire & fence).is_empty()
+
+
 def test_crossing_nets(tmp_path):
     print("two nets whose straight paths cross")
     router, nets, _, back = routed(cases.crossing, tmp_path)

@@ -2,7 +2,6 @@
 
 import json
 import math
-import subprocess
 
 import klayout.db as db
 import pytest
@@ -14,7 +13,7 @@ from acaprim.checks.layout import Cell, read_lists
 from acaprim.layout import mos_array, mos_mirror
 from acaprim.params import ParameterError
 from acaprim.sizes import array as table
-from conftest import ROOT, build_cells, kit_environment
+from conftest import ROOT, build_cells, run_klayout
 from readback import Readback
 
 GOOD = dict(flavour="sg13_lv", polarity="nmos", width=1.0, length=0.5, fingers=4, columns=2, rows=2, milliamps=1.0)
@@ -135,10 +134,7 @@ def drawn(tmp_path_factory):
         "    (out / 'spice' / f'{name}.spice').write_text(circuit.text())",
         "    (out / 'checks' / f'{name}.json').write_text(json.dumps(circuit.lists))",
         ""]))
-    done = subprocess.run(["klayout", "-zz", "-r", str(driver)], env=kit_environment(), capture_output=True, text=True)
-    print(done.stdout.strip())
-    if done.returncode != 0:
-        pytest.fail(f"test cells failed:\n{done.stdout}\n{done.stderr}")
+    print(run_klayout(driver, "test cells"))
     return out
 
 

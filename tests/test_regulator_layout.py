@@ -12,7 +12,7 @@ import pytest
 
 from acaprim import tech
 from acaprim.amp import regulator, regulator_layout
-from conftest import ROOT, kit_environment
+from conftest import ROOT, run_klayout
 from readback import Readback
 
 CASES = ROOT / "tests/cases/regulator_layout_edits.toml"
@@ -200,10 +200,7 @@ def placed(tmp_path_factory):
     out = tmp_path_factory.mktemp("regulator")
     driver = out / "driver.py"
     driver.write_text(DRIVER.format(root=str(ROOT), out=str(out), tight=TIGHT_CHANNEL_UM))
-    done = subprocess.run(["klayout", "-zz", "-r", str(driver)], env=kit_environment(), capture_output=True, text=True)
-    print(done.stdout.strip())
-    if done.returncode != 0:
-        pytest.fail(f"placement failed:\n{done.stdout}\n{done.stderr}")
+    print(run_klayout(driver, "placement"))
     return out
 
 
@@ -372,10 +369,7 @@ def routed(tmp_path_factory):
     driver = out / "driver.py"
     driver.write_text(ROUTED_DRIVER.format(root=str(ROOT), out=str(out / "build")))
     print("routing wideband_regulator (about a minute and a half)")
-    done = subprocess.run(["klayout", "-zz", "-r", str(driver)], env=kit_environment(), capture_output=True, text=True)
-    print(done.stdout.strip().split("\n")[-1])
-    if done.returncode != 0:
-        pytest.fail(f"routing failed:\n{done.stdout}\n{done.stderr}")
+    print(run_klayout(driver, "routing").split("\n")[-1])
     return out
 
 

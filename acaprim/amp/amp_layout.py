@@ -232,14 +232,10 @@ def return_faults(path):
 
 def write(folder, plan):
     """Build the amplifier into folder/gds and its check list into folder/checks."""
-    folder = pathlib.Path(folder)
-    for kind in ("gds", "checks"):
-        (folder / kind).mkdir(parents=True, exist_ok=True)
     layout = base.new_layout()
     cell, circuit = amp_layout(layout, plan)
-    gds = folder / "gds" / f"{NAME}.gds"
-    layout.write(str(gds))
-    (folder / "checks" / f"{NAME}.json").write_text(json.dumps(circuit.lists, indent=1) + "\n")
+    # the amplifier's netlist is written by acaprim.amp.cell, so only the GDS and the check list are written here
+    gds = base.write_cell(layout, cell, circuit, folder, netlist=False)
 
     # report a return that reaches anything but CREG and its pad; tests/test_amp_top.py fails on it
     faults, area = return_faults(gds)

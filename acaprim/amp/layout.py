@@ -278,17 +278,6 @@ class Floor:
         return min(hits, key=lambda found: found.area())
 
 
-class FencedRouter(route.Router):
-    """A router whose wires stay out of a region (database units)."""
-
-    def __init__(self, layout, cell, area, fence):
-        super().__init__(layout, cell, area)
-        self.fence = fence
-
-    def blocked(self, own, layer, half_width):
-        return super().blocked(own, layer, half_width) | self.grid.cover(self.fence, half_width, self.dbu)
-
-
 def _strap(layout, top, head, outward):
     """Metal2 and Metal3 over an rppd head joint, reaching beyond it away from the body. Returns its box."""
     left, right = head.left, head.right
@@ -548,7 +537,8 @@ def core_layout(layout, result):
     for box in (fence, output):
         keep_out.insert(box.enlarged(FENCE_MARGIN_UM, FENCE_MARGIN_UM).to_itype(layout.dbu))
     keep_out -= db.Region(floor.box("xmi").to_itype(layout.dbu))
-    router = FencedRouter(layout, top, area, keep_out)
+    router = route.Router(layout, top, area)
+    router.fence = keep_out
     for net in switch:
         router.route(net)
     route.route(layout, top, [Net("VSS", [found, ring_pin(found.x, found.y)], 1.0) for found in ground], area)
@@ -557,15 +547,9 @@ def core_layout(layout, result):
 
 def write(folder, design):
     """Build the core into folder/gds, folder/spice and folder/checks, as acaprim/build.py does for a primitive."""
-    folder = pathlib.Path(folder)
-    folders = {kind: folder / kind for kind in ("gds", "spice", "checks")}
-    for path in folders.values():
-        path.mkdir(parents=True, exist_ok=True)
     layout = base.new_layout()
     cell, circuit = core_layout(layout, design)
-    layout.write(str(folders["gds"] / f"{NAME}.gds"))
-    (folders["spice"] / f"{NAME}.spice").write_text(circuit.text())
-    (folders["checks"] / f"{NAME}.json").write_text(json.dumps(circuit.lists, indent=1) + "\n")
+    base.write_cell(layout, cell, circuit, folder)
     box = cell.dbbox()
     print(f"{NAME}: {box.width():.2f} x {box.height():.2f} um written to {folder}", flush=True)
     return cell, circuit

@@ -3,7 +3,6 @@
 import collections
 import dataclasses
 import importlib
-import json
 import math
 import pathlib
 import re
@@ -864,12 +863,10 @@ def regulator_layout(layout, regulator=None):
 
     # VSS keeps out from under CREG, whose bottom plate is VSSR, so that the two returns couple as little as they can
     creg = db.Region(boxes["reg_creg"].to_itype(layout.dbu))
-    plain_blocked = router.blocked
     for net in reached:
-        if net.name == "VSS":
-            router.blocked = lambda own, layer, half, plain=plain_blocked: plain(own, layer, half) | router.grid.cover(creg, half, router.dbu)
+        router.fence = creg if net.name == "VSS" else db.Region()
         router.route(net)
-        router.blocked = plain_blocked
+    router.fence = db.Region()
 
     # CREG's top plates to the drain trunk on TopMetal1, with a stack down onto the trunk
     metals = Metals(layout, top)
@@ -884,15 +881,9 @@ def regulator_layout(layout, regulator=None):
 
 def write(folder, regulator=None):
     """Build the routed regulator into folder/gds, folder/spice and folder/checks."""
-    folder = pathlib.Path(folder)
-    folders = {kind: folder / kind for kind in ("gds", "spice", "checks")}
-    for path in folders.values():
-        path.mkdir(parents=True, exist_ok=True)
     layout = base.new_layout()
     cell, circuit = regulator_layout(layout, regulator)
-    layout.write(str(folders["gds"] / f"{CELL}.gds"))
-    (folders["spice"] / f"{CELL}.spice").write_text(circuit.text())
-    (folders["checks"] / f"{CELL}.json").write_text(json.dumps(circuit.lists, indent=1) + "\n")
+    base.write_cell(layout, cell, circuit, folder)
     box = cell.dbbox()
     print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um written to {folder}", flush=True)
     return cell, circuit

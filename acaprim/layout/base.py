@@ -1,5 +1,8 @@
 """Shapes, vias, labels and kit PCells on a klayout.db layout."""
 
+import json
+import pathlib
+
 import klayout.db as db
 
 from .. import tech
@@ -76,3 +79,18 @@ def kit_cell(layout, device, parameters):
 
 def place(cell, child, x, y):
     cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def write_cell(layout, cell, circuit, folder, netlist=True):
+    """The cell's GDS, its subcircuit (unless another writer owns it) and the own checks' list, under folder/gds,
+    folder/spice and folder/checks. Returns the GDS path."""
+    folder = pathlib.Path(folder)
+    kinds = ("gds", "spice", "checks") if netlist else ("gds", "checks")
+    for kind in kinds:
+        (folder / kind).mkdir(parents=True, exist_ok=True)
+    gds = folder / "gds" / f"{cell.name}.gds"
+    layout.write(str(gds))
+    if netlist:
+        (folder / "spice" / f"{cell.name}.spice").write_text(circuit.text())
+    (folder / "checks" / f"{cell.name}.json").write_text(json.dumps(circuit.lists, indent=1) + "\n")
+    return gds

@@ -112,6 +112,8 @@ class Router:
         self.dbu = layout.dbu
         self.grid = Grid(area, pitch)
         self.drawn = {}
+        # a region (database units) that the wires of the nets routed meanwhile keep out of
+        self.fence = db.Region()
         self.refresh()
 
     def refresh(self):
@@ -144,7 +146,10 @@ class Router:
     def blocked(self, own, layer, half_width):
         """Nodes where a wire or pad of half_width would come too close to another net."""
         others = self.merged[layer] - own[layer]
-        return self.grid.cover(others, half_width + SPACE_BY_LAYER_UM.get(layer, SPACE_UM), self.dbu)
+        found = self.grid.cover(others, half_width + SPACE_BY_LAYER_UM.get(layer, SPACE_UM), self.dbu)
+        if not self.fence.is_empty():
+            found |= self.grid.cover(self.fence, half_width, self.dbu)
+        return found
 
     # pin access
     def access(self, net, pin, own, blocked):
