@@ -14,7 +14,8 @@ deps:
 
 # The kit's PCell library writes preprocessed modules under TMPDIR by fixed names, so two builds at
 # once (signoff plants its faults in parallel) remove each other's files. Give each build its own.
-build: primitives amp
+# BUILT=1 takes the build as done, for CI, which builds beside the unit tests and then runs checks and signoff.
+build: $(if $(BUILT),,primitives amp)
 
 primitives: deps
 	@scratch=$$(mktemp -d); TMPDIR=$$scratch $(KLAYOUT) -zz -r acaprim/build.py; status=$$?; rm -rf $$scratch; exit $$status

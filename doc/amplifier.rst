@@ -1,7 +1,7 @@
 Wideband amplifier
 ==================
 
-The amplifier is a resistive shunt-feedback common-emitter stage (Q1) followed by an emitter follower (Q2), both npn13G2 of Nx 4, fed from a local regulated rail VREG. Its netlist is written by ``acaprim.amp.cell`` from the sizing in ``acaprim.amp.sizing``, so that a change of target changes every value that depends on it. It is not laid out yet.
+The amplifier is a resistive shunt-feedback common-emitter stage (Q1, npn13G2 of Nx 8) followed by an emitter follower (Q2, Nx 4), fed from a local regulated rail VREG. Its netlist is written by ``acaprim.amp.cell`` from the sizing in ``acaprim.amp.sizing``, so that a change of target changes every value that depends on it, and its layout is drawn from the same sizing (Layout, below).
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ OP1dB misses its stretch row at every corner (the table under Sign-off). The OUT
 Sign-off
 --------
 
-The amplifier enters ``signoff/receive_path.toml`` as the cell ``wideband_amp`` with the ports IN, OUT, VCC, VSS and VSSR, and with no layout yet. ``make build`` writes its netlist from the sizing code into ``build/spice/wideband_amp.spice``, and ``signoff`` holds that schematic to every amplifier row at the five corners, as the items ``ROW/schematic``. The rows themselves stay on ``signoff/pending`` until the layout exists. Every bench above is a ``[[bench]]`` of the configuration, supply_current runs its 10 mismatch samples at tt, and the project adds three rows of its own: the supply current at every corner (``supply_current_corners``, because signoff draws the samples at tt only) and the rejection of the packaged amplifier by ``.ac`` and by the 0.97 GHz tone (``amp_psrr_ac`` and ``amp_psrr_tone``, at least 20 dB). The fault ``feedback_halved_schematic`` writes RF at half its value and must fail ``s21_1g/schematic``.
+The amplifier enters ``signoff/receive_path.toml`` as the cell ``wideband_amp`` with the ports IN, OUT, VCC, VSS and VSSR, and with its layout left out there (Layout, below). ``make build`` writes its netlist from the sizing code into ``build/spice/wideband_amp.spice``, and ``signoff`` holds that schematic to every amplifier row at the five corners, as the items ``ROW/schematic``. The rows themselves stay on ``signoff/pending`` until the layout exists. Every bench above is a ``[[bench]]`` of the configuration, supply_current runs its 10 mismatch samples at tt, and the project adds three rows of its own: the supply current at every corner (``supply_current_corners``, because signoff draws the samples at tt only) and the rejection of the packaged amplifier by ``.ac`` and by the 0.97 GHz tone (``amp_psrr_ac`` and ``amp_psrr_tone``, at least 20 dB). The fault ``feedback_halved_schematic`` writes RF at half its value and must fail ``s21_1g/schematic``.
 
 You run it with::
 
@@ -159,7 +159,12 @@ Two rows are missed on the schematic, both the project's own rejection rows. The
 Layout
 ------
 
-``make build`` draws ``wideband_amp`` as one cell from the project's primitives (``python3 -m acaprim.amp.amp_layout --out build``). The sizing is turned into a plan under python3 and the cell is drawn under KLayout, so that a change of sizing redraws it. The regulator (``acaprim.amp.regulator_layout``, 376 µm by 236 µm) sits on the left and the core (``acaprim.amp.layout``, 327 µm by 284 µm) on the right, 30 µm apart, with VREG and NBIAS joined across the gap and a ptap ring on VSS around both. Each primitive keeps its own guard ring. The nets are joined by the project's maze router (``acaprim.layout.route``) on Metal3 and Metal4. In the core, Q2 sits directly above Q1 with Q1's collector joined to Q2's base on a short Metal2 bridge, and RF and the level-shift pull-up sit beside Q1. The start-up switch's drain lies under RF's IN end. VSSR joins only CREG's bottom plate and its pad, and VSS is kept from under CREG. The cell is 764.9 µm by 316.1 µm (241,740 µm²).
+``make build`` draws ``wideband_amp`` as one cell from the project's primitives (``python3 -m acaprim.amp.amp_layout --out build``). The sizing is turned into a plan under python3 and the cell is drawn under KLayout, so that a change of sizing redraws it. The regulator (``acaprim.amp.regulator_layout``, 376 µm by 236 µm) sits on the left and the core (``acaprim.amp.layout``, 327 µm by 284 µm) on the right, 30 µm apart, with VREG and NBIAS joined across the gap and a ptap ring on VSS around both. Each primitive keeps its own guard ring. The nets are joined by the project's maze router (``acaprim.layout.route``) on Metal3 and Metal4. In the core, Q2 sits directly above Q1 with Q1's collector joined to Q2's base on a short Metal2 bridge, and RF and the level-shift pull-up sit beside Q1. RE1 lies under Q1, and Q1's emitter plate reaches RE1's heads over a Metal5 sheet as wide as the heads. RE1's ground heads reach the VSS pad over a 20 µm TopMetal1 spine that runs down over the sink's row, so that the VSS pad stands under RE1, between IN and OUT. The start-up switch's drain lies under RF's IN end. VSSR joins only CREG's bottom plate and its pad, and VSS is kept from under CREG. The cell is 764.9 µm by 316.1 µm (241,740 µm²).
+
+The netlist that the layout is drawn from and held to, as ``acaprim.amp.cell`` writes it at the sizing of this commit (``doc/wideband_amp.spice``, written by ``python3 -m acaprim.amp.cell --write doc/wideband_amp.spice``; a test compares it with a fresh one):
+
+.. literalinclude:: wideband_amp.spice
+   :language: none
 
 .. list-table:: Ports of the layout, labelled on Metal4 pads in the top cell
    :header-rows: 1
@@ -167,90 +172,57 @@ Layout
    * - port
      - pad
    * - IN, OUT
-     - 4 µm, at the core's RF side
-   * - VCC, VSS
-     - 8 µm
+     - 4 µm, on the bottom edge at x = 398 and 559 µm
+   * - VSS
+     - 8 µm, on the bottom edge at x = 492 µm under RE1, joined to the core's spine on TopMetal1
+   * - VCC
+     - 8 µm, on the bottom edge at x = 316 µm, under the pass device
    * - VSSR
-     - 5 µm, joined only to CREG's bottom plate
+     - 5 µm, at the regulator's left end, joined only to CREG's bottom plate
 
-``signoff run signoff/amplifier_layout.toml`` holds the cell to the kit's DRC (density excluded), LVS against ``build/spice/wideband_amp.spice`` and extraction with wire resistance (2802 fF and 9611 resistors of wiring), and it plants the two feedback faults, which LVS catches. The own checks run on the cell in ``make checks``.
-
-On the extracted netlist the benches run far slower than on the schematic: the sp bench took 89 to 301 s a corner against 2 s, and an extracted amp_psrr run took 638 s at wcs_cold, while an extracted startup run had not finished its first ramp after 14 minutes. The rows are therefore held to the schematic in ``signoff/receive_path.toml``, and only the supply current is held on the extracted netlist in CI. The table below is from one run of ``signoff/amplifier_layout.toml`` with the sp, noise and supply benches added as rows, on the sources of the commit that added this section. It took 1622 s on 2 cores with the faults.
-
-.. list-table:: Rows on the extracted layout (worst at each corner; the schematic at tt for comparison)
+.. list-table:: Floorplan: the larger parts, their lower left corner and size in µm (from ``build/gds/wideband_amp.gds`` of this commit)
    :header-rows: 1
 
-   * - row
-     - limit
-     - schematic tt
-     - tt
-     - wcs_cold
-     - wcs_hot
-     - bcs_cold
-     - bcs_hot
-   * - s21_1g (dB)
-     - ≥ 12
-     - 13.89
-     - 12.14
-     - 12.57
-     - **11.30**
-     - 12.59
-     - **11.34**
-   * - bandwidth (GHz)
-     - ≥ 10
-     - 25.1
-     - 15.2
-     - 13.4
-     - 11.8
-     - 19.5
-     - 16.9
-   * - s21_crosscheck (dB)
-     - ≤ 0.1
-     - 1.9e-6
-     - 1.9e-6
-     - 1.7e-6
-     - 1.7e-6
-     - 2.2e-6
-     - 2.2e-6
-   * - nf_5g (dB)
-     - ≤ 5
-     - 3.92
-     - 4.47
-     - 4.20
-     - **5.49**
-     - 3.65
-     - 4.92
-   * - k_min
-     - ≥ 1
-     - 1.158
-     - 1.271
-     - 1.369
-     - 1.448
-     - 1.157
-     - 1.226
-   * - det_max
-     - ≤ 1
-     - 0.234
-     - 0.385
-     - 0.384
-     - 0.409
-     - 0.358
-     - 0.389
-   * - supply_current (mA)
-     - ≤ 20
-     - 11.57
-     - 11.02
-     - 10.93
-     - 8.80
-     - 13.46
-     - 10.78
-   * - s11_8g (dB, stretch)
-     - ≤ -10
-     - -18.75
-     - -10.04
-     - **-9.49**
-     - **-8.05**
-     - -11.69
-     - **-9.66**
+   * - part
+     - place
+     - size
+   * - regulator: CREG (cap_cmim, 70 pF)
+     - 6.5, 15.5
+     - 296.8 x 118.4
+   * - regulator: pass device (hv PMOS, W 900 µm)
+     - 308.3, 15.5
+     - 39.6 x 55.5
+   * - regulator: reference, error amplifier and bias rows
+     - 6.5 to 359, 139 to 229
+     - 
+   * - core: OUT sink row (59 lv NMOS units)
+     - 411.7, 6.0
+     - 159.3 x 15.4
+   * - core: RE1 (four rppd segments in parallel)
+     - 458.2, 35.8
+     - 66.3 x 3.5
+   * - core: Q1 (Nx 8) and Q2 (Nx 4)
+     - 460.6, 47.3 and 471.7, 58.6
+     - 61.6 x 9.3 and 39.4 x 9.3
+   * - core: RF, RP, RL, RC2
+     - beside and above Q1 and Q2
+     - 
+   * - core: CB2 (cap_cmim, 13 units)
+     - 411.7, 93.6
+     - 246.0 x 184.4 and 61.1 x 61.1
+   * - core: start-up detector and mirror
+     - 658.2, 6.0
+     - 57 x 58
 
-Extraction costs 9.9 GHz of bandwidth at tt (25.1 to 15.2 GHz). The extracted wiring puts about 150 fF on OUT, most of it along the sink's 155 µm row, and about 30 fF each on IN and Q1's collector, against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 1.75 dB at tt, where capacitance of this size does not act, and the supply current falls by 0.55 mA, so series resistance in Q1's emitter and ground return (RE1 is 9.5 Ω) is the likely cause. That was not checked net by net. S21 and NF miss their rows at the hot corners after extraction, and mending them (shorter and wider emitter and ground wiring, RE1 sized for the drawn wiring, the sink's tracks kept off OUT) is left for the next change of the layout.
+Sign-off of the layout
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/amplifier_layout.toml`` holds the cell to the kit's DRC (density excluded), LVS against ``build/spice/wideband_amp.spice``, and extraction with wire resistance (2815 fF and 9826 resistors of wiring). On the extracted netlist it holds the rows of the sp bench (s21_1g, bandwidth, s21_crosscheck, k_min, det_max, the stretch row s11_8g) and the supply current with its 10 mismatch samples at tt and nominal at every corner, at the specification's limits. It plants the two feedback faults, each a patch of ``acaprim/amp/layout.py``, and each must fail s21_1g on its own extracted netlist: ``feedback_halved`` draws RF with half its segments (S21 8.9 to 10.6 dB), and ``feedback_via_open`` removes the Via1 cuts at RF's OUT head (S21 -59 to -54 dB). Both layouts also fail LVS.
+
+``signoff/receive_path.toml`` keeps the amplifier's schematic, because three of its benches take minutes a corner on the extracted netlist (compress 419 s and twotone 179 s at tt on one core, with KLU), and the whole set would not fit CI's 30 minutes on 2 cores. Every row was therefore run on the extracted netlist by ``python3 study/extracted/run.py --workers 5``, which runs each amplifier bench at the five corners on the netlist of the last ``signoff run signoff/amplifier_layout.toml`` and on the schematic, and writes ``study/extracted/results.md`` and the table below (nominal devices, seed 1; the mismatch samples are in the sign-off run above). Each cell gives the worst value at that corner with its margin to the limit, on the extracted netlist, then on the schematic; a missed row is bold.
+
+.. include:: amplifier_extracted_table.rst
+
+Extraction costs about 10 GHz of bandwidth at tt (24.9 to 15.0 GHz). The extracted wiring puts 155 fF on OUT, most of it along the sink's 155 µm row (design review L4), 44 fF on IN and 30 fF on Q1's collector (sums of the extracted netlist's capacitors on each net), against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 0.9 dB at tt (13.89 to 13.01 dB), where capacitance of this size does not act: that is the resistance still in series with RE1. Shorting the wire resistors of one net at a time in an earlier extraction located it in Q1's emitter net and in the ground return, which the Metal5 sheet and the TopMetal1 spine now carry (design review L1, where S21 at wcs_hot went from 11.30 to 12.08 dB). The rest lies in Magic's extraction of the devices' own terminals, about 3 Ω at each RE1 head and 1.4 Ω at Q1's emitter (design review L8). NF at 5 GHz is missed after extraction at wcs_hot, where the schematic leaves only 0.08 dB, and S11 (stretch) is missed there too.
+
+The benches on the extracted netlist use ngspice's KLU solver, apart from noise, which ngspice refuses to run under it, and supply, whose operating point failed under KLU for one mismatch sample (design review L7). The ramps of soa and startup step by at most 1 ns and 1 µs. Run on the schematic at the five corners with the earlier steps of 20 ps and 100 ns, every figure agreed within 0.6 mV, 1.9 ns of settling time and 3.2e-4 of the operating-point ratios (design review L6), and soa took 9 s a corner instead of about 110 s.

@@ -615,15 +615,15 @@ These findings came from drawing and extracting the amplifier, not from a review
      - fix
      - covered by
    * - L1
-     - After extraction S21 at 1 GHz falls to 11.30 dB (wcs_hot) and 11.34 dB (bcs_hot), and NF at 5 GHz rises to 5.49 dB (wcs_hot). The bandwidth falls from 25.1 to 15.2 GHz at tt.
+     - After extraction S21 at 1 GHz fell to 11.30 dB (wcs_hot) and 11.34 dB (bcs_hot), and NF at 5 GHz rose to 5.49 dB (wcs_hot). Shorting the wire resistors of one net at a time in the extracted netlist at tt showed the cause: S21 rose from 12.14 to 13.04 dB with Q1's emitter net shorted and to 13.55 dB with VSS shorted (13.84 dB with capacitance only). Routed on 3 µm of Metal3 and Metal4, the emitter net held 3.5 Ω, and RE1's ground heads lay 3.8 to 9.1 Ω from the VSS pad, in series with RE1's 9.5 Ω.
      - high
-     - Open. The likely causes are series resistance in Q1's emitter and ground return and about 150 fF on OUT, most of it beside the sink's tracks (guide, Layout).
-     - The extracted run named in the guide; rows s21_1g and nf_5g on ``signoff/pending``.
+     - Q1's emitter plate now reaches RE1's heads over a Metal5 sheet as wide as the heads, and RE1's ground heads reach the VSS pad, which now stands under RE1, over a 20 µm TopMetal1 spine that crosses the sink (``acaprim.amp.layout``). S21 is met after extraction at every corner (12.08 dB at wcs_hot, 12.21 dB at bcs_hot). NF stays missed: 5.27 dB at wcs_hot against 4.92 dB on the schematic. What remains lies in the extraction of the devices' own terminals (L8); the schematic's NF margin at wcs_hot is 0.08 dB, so NF needs a change of sizing, not tried yet.
+     - ``signoff/amplifier_layout.toml`` (rows s21_1g and the others of sp); ``study/extracted/results.md`` for NF; row nf_5g on ``signoff/pending``; ``tests/test_amp_top.py::test_emitter_sheet_and_ground_spine``.
    * - L2
-     - On the extracted netlist the sp bench took 89 to 301 s a corner, amp_psrr 638 s, and a startup run had not ended its first ramp after 14 minutes, so the amplifier's rows on the extracted netlist do not fit CI's 30 minutes.
+     - On the extracted netlist the sp bench took 89 to 301 s a corner, amp_psrr 638 s, and a startup run had not ended its first ramp after 14 minutes, so the amplifier's rows on the extracted netlist did not fit CI's 30 minutes.
      - high
-     - The rows stay on the schematic in ``signoff/receive_path.toml``; ``signoff/amplifier_layout.toml`` holds DRC, LVS, extraction, the supply current after extraction and the two feedback faults, which LVS catches.
-     - CI's total time; rows on ``signoff/pending``.
+     - ngspice's KLU solver (``acaprim.amp.benchkit``) takes sp from 109 to 24 s at tt on one core, and the ramps' larger steps (L6) take soa with both ramps to 58 to 79 s a corner. The sp and supply rows, with the supply's 10 mismatch samples, are now held on the extracted netlist in ``signoff/amplifier_layout.toml``. compress (419 s at tt) and twotone (179 s) still do not fit, so ``signoff/receive_path.toml`` keeps the schematic for the amplifier, and every row's extracted figure comes from ``study/extracted/run.py``.
+     - ``signoff/amplifier_layout.toml``; ``study/extracted/results.md``; the amplifier rows on ``signoff/pending``.
    * - L3
      - The n-wells on VCC (pass device, PMOS units, OTA load) cover 6199 µm² with 635 µm of edge. With the kit's nearest diode model this is about 0.38 pF at 2.5 V, above the 0.3 pF that the rejection bench holds. Magic's extraction gives only 15.9 fF of wiring from VCC to VSS and leaves the junction out. This is an estimate, not a simulation.
      - high
@@ -639,3 +639,28 @@ These findings came from drawing and extracting the amplifier, not from a review
      - medium
      - The core straps the sink's output track on 2.5 µm of Metal3.
      - Not checked by a rule.
+   * - L6
+     - The ramps ran with steps of at most 20 ps (10 ns ramp, 2 µs held) and 100 ns (1 ms ramp), about 100,000 points for the short ramp, which took about 110 s a corner on the schematic and would take some 23 minutes a corner on the extracted netlist.
+     - medium
+     - Steps of at most 1 ns and 1 µs (``benchkit.RAMPS``). soa and startup were run on the schematic at the five corners with both sets of steps: every figure agreed within 0.6 mV (lv_max at bcs_hot, lower with the larger steps), 0.1 mV on Vce, 1.9 ns of settling time (wcs_cold) and 3.2e-4 on the operating-point ratios. soa fell from about 110 s to 9 s a corner.
+     - Rows hbt_vce, lv_terminal, startup and startup_state; the comparison table in the guide (Layout).
+   * - L7
+     - On the extracted netlist, mismatch sample 2 at tt had no operating point under KLU (singular matrix at a net of the regulator), while the sparse solver converged to 11.24 mA. ngspice 45 also refuses noise analysis under KLU.
+     - medium
+     - The supply and noise benches keep ngspice's sparse solver; the other benches use KLU (``benchkit.deck(klu=...)``).
+     - Row supply_current in ``signoff/amplifier_layout.toml`` (10 samples); ``tests/test_amp_benches.py::test_solver_choice``.
+   * - L8
+     - Magic's extraction puts the resistance of each rppd head between its contacts and the body, about 3 Ω at a 10 µm head of RE1 in this netlist, and takes an npn13G2's current out at one of its emitters, 1.4 Ω from Q1's emitter plate. RE1's heads and Q1's emitter still add about 3 Ω to RE1 after the mend of L1. It was not checked whether the kit's rppd model already holds the head resistance; if it does, the extraction counts it twice.
+     - medium
+     - None in the layout; RE1 sized for the drawn wiring is the remaining remedy.
+     - Open.
+   * - L9
+     - The extraction of a layout that fails LVS keeps only the ports' names, so the benches found no reference (feedback_via_open gave an error, not a missed S21).
+     - medium
+     - Where no net is named P, the reference is the diode-connected sg13_hv_pmos on VCC whose gate net drives the most PMOS gates (``benchkit.reference_devices``).
+     - ``tests/test_amp_benches.py::test_reference_of_an_unnamed_extraction``; fault feedback_via_open in ``signoff/amplifier_layout.toml``.
+   * - L10
+     - With the extracted rows and the faults' extraction, CI would exceed 30 minutes on 2 cores.
+     - medium
+     - CI builds the cells beside the unit tests (``.ci/run``, ``make ... BUILT=1``), which build their own cells in scratch folders.
+     - CI's total time, in the closing note of each stop.

@@ -208,6 +208,15 @@ def test_cache_follows_the_ramp_deck(tmp_path, monkeypatch):
     assert benchkit.cache_folder(setup) != first
 
 
+def test_solver_choice(tmp_path):
+    setup = benchkit.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "tt", 2.5, "27")
+    default = benchkit.deck(setup, "t", [], ["op"])
+    sparse = benchkit.deck(setup, "t", [], ["op"], klu=False)
+    print("KLU unless asked not to; gmin either way")
+    assert benchkit.KLU_OPTION in default.splitlines() and benchkit.KLU_OPTION not in sparse.splitlines()
+    assert benchkit.GMIN_OPTION in default.splitlines() and benchkit.GMIN_OPTION in sparse.splitlines()
+
+
 def test_incomplete_cache_is_not_read(tmp_path):
     vectors = ["v(a)", "i(vvcc)"]
     ramps = {name: {"time": np.array([0.0, 1.0]), "v(a)": np.array([0.0, 1.0]), "i(vvcc)": np.array([0.0, -1.0])}
@@ -466,6 +475,28 @@ def test_devices_of_a_flat_extraction():
         benchkit.device_named(found, "xdut.xcore.xq1", "hbt")
     with pytest.raises(bench.BenchError):
         benchkit.reference_devices([device for device in found if device.path not in fingers])
+
+
+def test_reference_of_an_unnamed_extraction():
+    # a layout that fails LVS keeps only its ports' names: P is the diode on VCC that drives the most PMOS gates
+    text = (CASES / "amp_bench_unnamed.spice").read_text()
+    fingers = [device.path for device in benchkit.reference_devices(benchkit.devices(text))]
+    print(f"reference fingers: {fingers}")
+    assert fingers == ["xdut.x0", "xdut.x1"]
+    # the other diode's gate net given as many PMOS gates as the reference's (five), and one more; in either order
+    extra = [f"X{8 + index} net_{index} net_108_88 VCC VCC sg13_hv_pmos w=8u l=4u" for index in range(4)]
+    for count, chosen in ((3, None), (4, ["xdut.x5"])):
+        for lines in (extra[:count], extra[:count][::-1]):
+            found = benchkit.devices(text.replace(".ends", "\n".join(lines) + "\n.ends"))
+            print(f"the other diode's net with {count + 2} gates against the reference's 5")
+            if chosen is None:
+                with pytest.raises(bench.BenchError):
+                    benchkit.reference_devices(found)
+            else:
+                assert [device.path for device in benchkit.reference_devices(found)] == chosen
+    # no diode on VCC at all
+    with pytest.raises(bench.BenchError):
+        benchkit.reference_devices([device for device in benchkit.devices(text) if device.path not in ("xdut.x0", "xdut.x1", "xdut.x5")])
 
 
 @pytest.mark.parametrize("text", [

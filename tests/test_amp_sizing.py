@@ -372,3 +372,13 @@ def test_command_fails_without_the_kit():
                           env=environment)
     print(done.returncode, done.stderr.strip())
     assert done.returncode != 0 and "does not exist" in done.stderr
+
+
+def test_guide_listing_is_current(tmp_path):
+    # doc/wideband_amp.spice is the guide's listing of the netlist that acaprim.amp.cell writes from the sizing
+    written = tmp_path / "wideband_amp.spice"
+    from acaprim.amp import cell
+    cell.write(written)
+    listing = ROOT / "doc" / "wideband_amp.spice"
+    print(f"{listing} against a fresh {written}")
+    assert listing.read_text() == written.read_text(), "write it again: python3 -m acaprim.amp.cell --write doc/wideband_amp.spice"

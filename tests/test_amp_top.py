@@ -134,3 +134,37 @@ def test_ring_closed(amp):
     assert faults == []
 
 
+
+
+def _core_child(layout, top, suffix):
+    """The placed box of the core's child wideband_core_SUFFIX, in the top cell."""
+    core = next(instance for instance in top.each_inst() if instance.cell.name == "wideband_core")
+    child = next(instance for instance in core.cell.each_inst() if instance.cell.name == f"wideband_core_{suffix}")
+    return child.dbbox().transformed(core.dcplx_trans)
+
+
+def test_emitter_sheet_and_ground_spine(amp):
+    layout = db.Layout()
+    layout.read(str(amp / "gds" / "wideband_amp.gds"))
+    top = layout.top_cell()
+    q1, re1 = _core_child(layout, top, "q1"), _core_child(layout, top, "re1")
+
+    # Q1's emitter plate and RE1's emitter heads on one Metal5 polygon as wide as RE1's active heads
+    metal5 = db.Region(top.begin_shapes_rec(base.layer(layout, "Metal5"))).merged()
+    plate = metal5.interacting(db.Region(db.DBox(q1.center().x - 0.1, q1.center().y - 0.1, q1.center().x + 0.1, q1.center().y + 0.1).to_itype(layout.dbu)))
+    assert plate.count() == 1
+    sheet = plate.bbox().to_dtype(layout.dbu)
+    print(f"Q1 {q1}, RE1 {re1}, emitter Metal5 {sheet}")
+    assert sheet.bottom < re1.top and sheet.width() > 0.6 * re1.width()
+
+    # the VSS pad under RE1, joined to RE1's ground heads on one TopMetal1 polygon
+    back = Readback(amp / "gds" / "wideband_amp.gds")
+    (point,) = [point for text, _, point in back.labels() if text == "VSS"]
+    top_metal = db.Region(top.begin_shapes_rec(base.layer(layout, "TopMetal1"))).merged()
+    probe = db.Region(db.DBox(point.x - 0.1, point.y - 0.1, point.x + 0.1, point.y + 0.1).to_itype(layout.dbu))
+    spine = top_metal.interacting(probe)
+    assert spine.count() == 1
+    reach = spine.bbox().to_dtype(layout.dbu)
+    print(f"VSS label at ({point.x:.2f}, {point.y:.2f}), its TopMetal1 {reach}")
+    assert re1.left < point.x < re1.right
+    assert reach.top > re1.bottom

@@ -36,6 +36,8 @@ PAD_UM = {"IN": 4.0, "OUT": 4.0, "VCC": 8.0, "VSS": 8.0, "VSSR": 5.0}
 MIM_LAYER = (36, 0)
 VMIM_LAYER = (129, 0)
 CREG_CELL = regulator_layout.PREFIX + "creg"
+# the VSS pad's TopMetal1 reaches this far into the core, onto its spine
+VSS_OVERLAP_UM = 2.0
 # VSSR's metal may overlap VSS metal on another layer by this much, ring crossings and pads included
 VSSR_OVER_VSS_UM2 = 100.0
 
@@ -82,7 +84,7 @@ def amp_layout(layout, plan):
     spots = {
         "IN": spot("IN", gap[0] + 0.75 * (gap[1] - gap[0]), 0, "bottom"),
         "OUT": spot("OUT", pins["core.OUT"].x, 0, "bottom"),
-        "VSS": spot("VSS", gap[0] + 0.3 * (gap[1] - gap[0]), 0, "bottom"),
+        "VSS": spot("VSS", pins["core.VSS"].x, 0, "bottom"),
         "VCC": nearest("VCC"),
         "VSSR": nearest("VSSR"),
     }
@@ -106,6 +108,14 @@ def amp_layout(layout, plan):
         pins[f"port.{name}"] = route.Pin("Metal4", x, y, f"port {name}")
     ring_pin = route.Pin("Metal1", spots["VSS"][0], base.snap(inside[1] - RING_WIDTH_UM / 2), "amp ring")
 
+    # the VSS pad stands under the core's TopMetal1 spine and joins it straight up on TopMetal1
+    x, y = spots["VSS"]
+    half, core_pin = PAD_UM["VSS"] / 2, pins["core.VSS"]
+    if abs(core_pin.x - x) > 1e-6:
+        raise ValueError(f"the VSS pad at x = {x} is not under the core's VSS port at x = {core_pin.x}")
+    base.stack(layout, top, "Metal4", "TopMetal1", x - half, y - half, x + half, y + half)
+    base.box(layout, top, "TopMetal1", x - half, y - half, x + half, placed["core"].bottom + VSS_OVERLAP_UM)
+
     # route the RF ports first, then the supplies
     Net = route.Net
     nets = [
@@ -114,7 +124,6 @@ def amp_layout(layout, plan):
         Net("VREG", [pins["reg.VREG"], pins["core.VREG"]], WIDTH["VREG"]),
         Net("VCC", [pins["reg.VCC"], pins["port.VCC"]], WIDTH["VCC"]),
         Net("VSSR", [pins["reg.VSSR"], pins["port.VSSR"]], WIDTH["VSSR"]),
-        Net("VSS", [pins["port.VSS"], pins["core.VSS"]], WIDTH["VSS"]),
         Net("VSS", [pins["port.VSS"], pins["reg.VSS"]], WIDTH["VSS"]),
         Net("VSS", [pins["port.VSS"], ring_pin], WIDTH["ring"]),
         Net("NBIAS", [pins["reg.NBIAS"], pins["core.NBIAS"]], WIDTH["NBIAS"]),

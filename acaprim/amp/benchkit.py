@@ -29,7 +29,7 @@ PORT_OHMS = 50.0
 BLOCK_FARADS = 1e-6
 
 # supply ramps: (name, ramp time, largest step, hold after the ramp)
-RAMPS = (("ramp_10ns", 10e-9, 20e-12, 2e-6), ("ramp_1ms", 1e-3, 100e-9, 2e-6))
+RAMPS = (("ramp_10ns", 10e-9, 1e-9, 2e-6), ("ramp_1ms", 1e-3, 1e-6, 2e-6))
 # The ramps' RF ports are blocked by 10 pF. The sp bench's 1 uF blocks charge through 50 ohm for about
 # 50 us and hold Q1 off meanwhile, so the end of a ramp would measure the blocks, not the amplifier.
 RAMP_BLOCK_FARADS = 10e-12
@@ -101,11 +101,18 @@ def setup():
 # Without a floor on gmin the packaged operating point at bcs_cold failed every stepping method and ngspice fell
 # back to a transient op that left Q2 at 13.9 mA. 1e-10 S adds at most a fraction of a nA at any node.
 GMIN_OPTION = ".options gmin=1e-10"
+# KLU solves the extracted netlist's matrix 3 to 5 times faster than ngspice's default sparse solver (sp at tt: 24 s
+# against 109 s on one core). ngspice 45 refuses noise analysis under it, and on the extracted netlist of mismatch
+# sample 2 at tt its operating point failed on a singular matrix where the sparse solver's converged, and the
+# rejection bench, with its bond wires, failed on a singular matrix at tt on the schematic. The noise, supply and
+# rejection benches keep the default solver.
+KLU_OPTION = ".options klu"
 
 
-def deck(setup, title, lines, control):
-    """A deck around the corner header, the netlist and the DUT line."""
-    text = [title, f'.include "{setup.header}"', f'.include "{setup.netlist}"', GMIN_OPTION, "", DUT, *lines, "",
+def deck(setup, title, lines, control, klu=True):
+    """A deck around the corner header, the netlist and the DUT line; klu=False keeps ngspice's sparse solver."""
+    options = [GMIN_OPTION, KLU_OPTION] if klu else [GMIN_OPTION]
+    text = [title, f'.include "{setup.header}"', f'.include "{setup.netlist}"', *options, "", DUT, *lines, "",
             ".control", "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(text)
 
@@ -239,12 +246,31 @@ def plain(name):
 
 def reference_devices(found):
     """The reference's diode PMOS: every sg13_hv_pmos finger between VCC and P. Extraction names either end of a
-    finger its drain; the PSP model's ids keeps its sign either way, so the fingers simply add."""
+    finger its drain; the PSP model's ids keeps its sign either way, so the fingers simply add.
+
+    Where the netlist does not name P, as in the extraction of a layout that fails LVS (the planted faults), P is
+    the gate of the diode-connected sg13_hv_pmos on VCC that drives the most sg13_hv_pmos gates: the reference and
+    its five mirrored copies, where the regulator's other diode drives one."""
     matches = [device for device in found if device.model == "sg13_hv_pmos"
                and {plain(device.nets[0]), plain(device.nets[2])} == {REFERENCE_NET, "vcc"}]
-    if not matches:
-        raise BenchError(f"the netlist holds no sg13_hv_pmos between VCC and {REFERENCE_NET}, the reference")
-    return matches
+    named = any(plain(net) == REFERENCE_NET for device in found for net in device.nets)
+    if matches or named:
+        if not matches:
+            raise BenchError(f"the netlist holds no sg13_hv_pmos between VCC and {REFERENCE_NET}, the reference")
+        return matches
+    pmos = [device for device in found if device.model == "sg13_hv_pmos"]
+    diodes = {}
+    for device in pmos:
+        ends = {plain(device.nets[0]), plain(device.nets[2])}
+        gate = plain(device.nets[1])
+        if ends == {gate, "vcc"}:
+            diodes.setdefault(gate, []).append(device)
+    fanout = {gate: sum(plain(device.nets[1]) == gate for device in pmos) for gate in diodes}
+    ranked = sorted(fanout.items(), key=lambda item: -item[1])
+    if not ranked or (len(ranked) > 1 and ranked[0][1] == ranked[1][1]):
+        raise BenchError(f"the netlist holds no sg13_hv_pmos between VCC and {REFERENCE_NET}, the reference, and no "
+                         f"one diode on VCC drives the most PMOS gates ({dict(ranked)})")
+    return diodes[ranked[0][0]]
 
 
 def reference_current(found):
@@ -406,10 +432,10 @@ def ramp_deck(setup, ramp, vectors):
     return deck(setup, f"{name}: VCC from 0 to vdd in {rise:g} s, held {hold:g} s", lines, control)
 
 
-def operating_point(setup, stem, vectors, lines=None):
+def operating_point(setup, stem, vectors, lines=None, klu=True):
     """{vector: value} at the operating point with VCC at vdd and the RF ports terminated."""
     lines = [*supplies(), *terminations()] if lines is None else lines
-    output = simulate(setup, stem, deck(setup, f"{stem}: operating point", lines, op_control(vectors)))
+    output = simulate(setup, stem, deck(setup, f"{stem}: operating point", lines, op_control(vectors), klu=klu))
     return op_values(output, vectors)
 
 

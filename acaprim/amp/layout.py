@@ -39,6 +39,12 @@ DRAIN_STRAP_UM = 2.5
 CAP_STACK_UM = 2.5
 CAP_STACK_SPACE_UM = 0.7
 CAP_TAB_OVERLAP_UM = 1.0
+# Q1's emitter reaches RE1's heads over a Metal5 sheet, and RE1's ground heads reach the core's VSS port over a
+# TopMetal1 spine that runs down over the sink to the core's edge. Routed on 3 um of Metal3 and Metal4, the emitter
+# net held 3.5 ohm and the ground path from RE1 to the VSS pad 3.8 to 9.1 ohm, in series with RE1's 9.5 ohm: S21 at tt
+# fell from 13.84 dB (capacitance only) to 12.14 dB (design review L1).
+SPINE_WIDTH_UM = 20.0
+SPINE_PAD_UM = 6.0
 RING_MARGIN_UM = 4.0
 RING_WIDTH_UM = 2.0
 PORT_PAD_UM = 4.0
@@ -57,7 +63,7 @@ FENCE_MARGIN_UM = 3.0
 
 # Route widths (um) at 2 mA/um on Metal3 and Metal4 (process specification, 2.15), for the sizing's
 # worst corner: 5.6 mA in Q1, 5.2 mA in Q2, 1.8 mA of level shift and 7.0 mA in the sink.
-WIDTH = {"signal": 0.5, "shift": 1.2, "C1": 3.0, "E1": 3.0, "C2": 3.0, "CB2": 4.0, "OUT": 4.0, "VREG": 3.0, "VSS": 3.0, "sink": 4.0, "switch": 1.0}
+WIDTH = {"signal": 0.5, "shift": 1.2, "C1": 3.0, "C2": 3.0, "CB2": 4.0, "OUT": 4.0, "VREG": 3.0, "VSS": 3.0, "sink": 4.0, "switch": 1.0}
 
 
 class LayoutError(ValueError):
@@ -398,12 +404,14 @@ def core_layout(layout, result):
         pins[net] = route.Pin("Metal2", base.snap(tab.center().x), base.snap(edge - sign * TAB_REACH_UM / 3), f"{name}.{label} tab")
 
     # strap every rppd head that a route lands on
+    straps = {}
     for name in ("rf", "rl", "re1", "rp", "rc2", "rg") + tuple(name.lower() for name in STARTUP_RESISTORS):
         for label in ("A", "B"):
             point = floor.pin(name, label, "Metal1")
             head = floor.metal(name, "Metal1", point.x, point.y)
             body = floor.box(name).center().y
             strap = _strap(layout, top, head, 1 if head.center().y > body else -1)
+            straps[f"{name}.{label}"] = strap
             pins[f"{name}.{label}"] = route.Pin("Metal3", base.snap(strap.center().x), base.snap(strap.center().y), f"{name}.{label}")
 
     # strap the sink's output track on Metal3
@@ -445,13 +453,33 @@ def core_layout(layout, result):
     inside = tuple(base.snap(value) for value in (hull.left, hull.bottom, hull.right, hull.top))
     guard_ring.ring(layout, top, inside, RING_WIDTH_UM, "ptap")
 
+    # Q1's emitter plate to RE1's emitter heads on a Metal5 sheet over the gap between them
+    emitter_strap, ground_strap = straps["re1.A"], straps["re1.B"]
+    if emitter_strap.center().y < ground_strap.center().y:
+        raise LayoutError("RE1: the emitter heads must face Q1, above the ground heads")
+    q1e = floor.pin("q1", "E", "Metal5")
+    plate = floor.metal("q1", "Metal5", q1e.x, q1e.y)
+    base.stack(layout, top, "Metal3", "Metal5", emitter_strap.left, emitter_strap.bottom, emitter_strap.right, emitter_strap.top)
+    base.box(layout, top, "Metal5", emitter_strap.left, emitter_strap.bottom, emitter_strap.right, plate.bottom)
+    base.box(layout, top, "Metal5", plate.left, emitter_strap.top, plate.right, plate.top)
+
+    # RE1's ground heads to the core's bottom edge on a TopMetal1 spine, with the VSS port on it between the sink and RE1
+    base.stack(layout, top, "Metal3", "TopMetal1", ground_strap.left, ground_strap.bottom, ground_strap.right, ground_strap.top)
+    spine_x = base.snap(ground_strap.center().x)
+    half = SPINE_WIDTH_UM / 2
+    spine_bottom = inside[1] - RING_WIDTH_UM
+    base.box(layout, top, "TopMetal1", spine_x - half, spine_bottom, spine_x + half, ground_strap.top)
+    spine_y = base.snap((floor.box("sink").top + floor.box("re1").bottom) / 2)
+    pad = SPINE_PAD_UM / 2
+    base.stack(layout, top, "Metal4", "TopMetal1", spine_x - pad, spine_y - pad, spine_x + pad, spine_y + pad)
+    base.stack(layout, top, "Metal1", "TopMetal1", spine_x - half, spine_bottom, spine_x + half, inside[1])
+
     # port pads on Metal4 inside the ring; the ring's Metal1 is too narrow for the core's ground current
     pad = PORT_PAD_UM / 2
     edge = inside[0] + pad + 1.0
     ports = {
         "IN": (edge, pins["IN"].y),
         "VREG": (edge, base.snap(floor.box("rl").center().y)),
-        "VSS": (edge, base.snap(floor.box("re1").center().y)),
         "NBIAS": (edge, base.snap(floor.box("sink").center().y)),
         "OUT": (base.snap(floor.box("rf").right + GAP_UM), base.snap(floor.box("rf").center().y)),
     }
@@ -459,6 +487,9 @@ def core_layout(layout, result):
         base.box(layout, top, "Metal4", x - pad, y - pad, x + pad, y + pad)
         base.label(layout, top, "Metal4", name, x, y)
         pins[f"port.{name}"] = route.Pin("Metal4", x, y, f"port {name}")
+    ports["VSS"] = (spine_x, spine_y)
+    base.label(layout, top, "Metal4", "VSS", spine_x, spine_y)
+    pins["port.VSS"] = route.Pin("Metal4", spine_x, spine_y, "port VSS")
 
     def ring_pin(x, y):
         """The point of the ring's Metal1 nearest to (x, y)."""
@@ -470,14 +501,13 @@ def core_layout(layout, result):
 
     # route the nets, the bandwidth-setting ones first
     pin = floor.pin
-    q1e, q2e = pin("q1", "E", "Metal5"), pin("q2", "E", "Metal5")
+    q2e = pin("q2", "E", "Metal5")
     Net = route.Net
     nets = [
         Net("C1", [pins["rl.B"], pins["C1"]], WIDTH["C1"]),
         Net("IN", [pins["IN"], pins["rf.B"], pins["rp.B"]], WIDTH["shift"]),
         Net("OUT", [q2e, pins["sink.DB"]], WIDTH["OUT"]),
         Net("OUT", [q2e, pins["rf.A"]], WIDTH["shift"]),
-        Net("E1", [q1e, pins["re1.A"]], WIDTH["E1"]),
         Net("C2", [pins["C2"], pins["rc2.B"]], WIDTH["C2"]),
         Net("C2", [pins["C2"]] + [pins[f"{name}.PLUS"] for name in ("cb2a", "cb2b") if f"{name}.PLUS" in pins], WIDTH["CB2"]),
         Net("VREG", [pins["port.VREG"], pins["rl.A"]], WIDTH["VREG"]),
@@ -485,9 +515,7 @@ def core_layout(layout, result):
         Net("VREG", [pins["port.VREG"], pins["rp.A"]], WIDTH["shift"]),
         Net("IN", [pins["port.IN"], pins["IN"]], WIDTH["signal"]),
         Net("OUT", [pins["port.OUT"], pins["rf.A"]], WIDTH["signal"]),
-        Net("VSS", [pins["re1.B"], pins["port.VSS"]], WIDTH["VSS"]),
         Net("VSS", [pin("sink", "S", "Metal3"), pins["port.VSS"]], WIDTH["sink"]),
-        Net("VSS", [ring_pin(*ports["VSS"]), pins["port.VSS"]], 1.0),
         Net("NBIAS", [pin("sink", "DA", "Metal2"), pin("sink", "GA", "Metal2"), pins["rg.A"], pins["port.NBIAS"]], WIDTH["signal"]),
         Net("NG", [pin("sink", "GB", "Metal2"), pins["rg.B"], pins["cg.PLUS"]], WIDTH["signal"]),
     ]

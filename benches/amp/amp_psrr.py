@@ -99,7 +99,7 @@ def main():
                "option method=gear",
                f"tran {TONE_STEP:g} {WINDOW[1]:g} 0 {TONE_STEP:g}", "write psrr_tone.raw v(board_vcc) v(load)"]
     title = "amp_psrr: ripple on the board's VCC to OUT, on bond wires"
-    output = benchkit.simulate(setup, "amp_psrr", benchkit.deck(setup, title, deck_lines(), control))
+    output = benchkit.simulate(setup, "amp_psrr", benchkit.deck(setup, title, deck_lines(), control, klu=False))
     values = benchkit.op_values(output, [reference, collector])
     benchkit.check_reference(values[reference], typical)
 

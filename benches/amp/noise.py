@@ -70,7 +70,7 @@ def main():
                f"wrdata {SPOT_TABLE} inoise_spectrum onoise_spectrum {' '.join(contributions)}",
                f"noise v(load) Vsig {BAND}", "setplot previous", f"wrdata {BAND_TABLE} inoise_spectrum"]
     title = "noise: wideband amplifier from a 50 ohm source held at 290 K"
-    output = benchkit.simulate(setup, "noise", benchkit.deck(setup, title, lines, control))
+    output = benchkit.simulate(setup, "noise", benchkit.deck(setup, title, lines, control, klu=False))
     benchkit.check_reference(benchkit.op_values(output, [reference])[reference], typical)
 
     # read NF at the spot and its worst over the band

@@ -16,7 +16,7 @@ def main():
     reference = dut.reference
 
     # check the reference before the current is reported
-    values = benchkit.operating_point(setup, "supply", [reference, "i(vvcc)", "v(xdut.vreg)"])
+    values = benchkit.operating_point(setup, "supply", [reference, "i(vvcc)", "v(xdut.vreg)"], klu=False)
     benchkit.check_reference(values[reference], typical)
     print(f"supply: VREG {values['v(xdut.vreg)']:.4f} V, {setup.vdd - values['v(xdut.vreg)']:.4f} V below VCC", flush=True)
     bench.figure("ivcc_ma", -1e3 * values["i(vvcc)"])

@@ -13,7 +13,7 @@ acaprim is a Python library that draws layout primitives for the IHP SG13G2 proc
 | single MOS array (the amplifier's pass device) | `acaprim/layout/mos_array.py` | signed off |
 | common-source matched group (the error amplifier) | `acaprim/layout/mos_pair.py` | signed off |
 
-The project's own layout checks (LU.b, wide-metal spacing, guard rings and shields) are in `acaprim/checks/`, and the figures of merit that the benches report (S-parameters, bandwidth, K, NF, intercept and compression points) are in `acaprim.rf`, described in `doc/rf.rst`. The shield isolation bench also solves the drawn cross-section with `acaprim.xsection` (`doc/xsection.rst`), because Magic cannot see coupling past a grounded line. The receive path (a 50 Ω shunt-feedback HBT amplifier and a StrongARM slicer) is listed in `signoff/receive_path.toml`. The amplifier has no layout yet, so `signoff` holds its schematic, written by `make build` into `build/spice/wideband_amp.spice`, to every amplifier row at the five corners (the items `ROW/schematic`), and the rows themselves stay open until the layout exists. The amplifier's sizing, its netlist in two supply forms and its benches are in `acaprim/amp/` and `benches/amp/`, and the supply-form study in `study/supply_forms/`, described in `doc/amplifier.rst`. What is still open stands in `signoff/pending`, a row each with its reason.
+The project's own layout checks (LU.b, wide-metal spacing, guard rings and shields) are in `acaprim/checks/`, and the figures of merit that the benches report (S-parameters, bandwidth, K, NF, intercept and compression points) are in `acaprim.rf`, described in `doc/rf.rst`. The shield isolation bench also solves the drawn cross-section with `acaprim.xsection` (`doc/xsection.rst`), because Magic cannot see coupling past a grounded line. The receive path (a 50 Ω shunt-feedback HBT amplifier and a StrongARM slicer) is listed in `signoff/receive_path.toml`. The amplifier is drawn from the primitives by `make build` (`build/gds/wideband_amp.gds`). `signoff/amplifier_layout.toml` holds its layout to the kit's DRC, LVS and extraction with wire resistance, holds the rows of its sp and supply benches on the extracted netlist, and plants the two feedback faults. `signoff/receive_path.toml` holds the schematic, written by `make build` into `build/spice/wideband_amp.spice`, to every amplifier row at the five corners (the items `ROW/schematic`), because the transient benches on the extracted netlist take longer than CI allows; the rows themselves stay open, and `study/extracted/run.py` gives every row's figure on the extracted netlist. The amplifier's sizing, its netlist in two supply forms and its benches are in `acaprim/amp/` and `benches/amp/`, and the supply-form study in `study/supply_forms/`, described in `doc/amplifier.rst`. What is still open stands in `signoff/pending`, a row each with its reason.
 
 ## Set-up
 
