@@ -223,6 +223,6 @@ Sign-off of the layout
 
 .. include:: amplifier_extracted_table.rst
 
-Extraction costs about 10 GHz of bandwidth at tt (24.9 to 15.0 GHz). The extracted wiring puts 155 fF on OUT, most of it along the sink's 155 µm row (design review L4), 44 fF on IN and 30 fF on Q1's collector (sums of the extracted netlist's capacitors on each net), against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 0.9 dB at tt (13.89 to 13.01 dB), where capacitance of this size does not act: that is the resistance still in series with RE1. Shorting the wire resistors of one net at a time in an earlier extraction located it in Q1's emitter net and in the ground return, which the Metal5 sheet and the TopMetal1 spine now carry (design review L1, where S21 at wcs_hot went from 11.30 to 12.08 dB). The rest lies in Magic's extraction of the devices' own terminals, about 3 Ω at each RE1 head and 1.4 Ω at Q1's emitter (design review L8). NF at 5 GHz is missed after extraction at wcs_hot, where the schematic leaves only 0.08 dB, and S11 (stretch) is missed there too.
+Extraction costs about 10 GHz of bandwidth at tt (24.9 to 15.0 GHz). The extracted wiring puts 155 fF on OUT, most of it along the sink's 155 µm row (design review L4), 44 fF on IN and 30 fF on Q1's collector (sums of the extracted netlist's capacitors on each net), against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 0.9 dB at tt (13.89 to 13.01 dB), where capacitance of this size does not act: that is the resistance still in series with RE1. Shorting the wire resistors of one net at a time in an earlier extraction located it in Q1's emitter net and in the ground return, which the Metal5 sheet and the TopMetal1 spine now carry (design review L1, where S21 at wcs_hot went from 11.30 to 12.08 dB). The rest lies in Magic's extraction of the devices' own terminals, about 3 Ω at each RE1 head and 1.4 Ω at Q1's emitter (design review L8). NF at 5 GHz is missed after extraction at wcs_hot (5.27 dB), where the schematic leaves only 0.08 dB, and S11 (stretch) is missed there too. The project's rejection rows stay missed after extraction, and by more: amp_psrr_ac reads 19.01 dB at bcs_cold and amp_psrr_tone 19.51 dB (19.55 and 20.01 dB on the schematic). The start-up settles later on the extracted netlist at the fast corners (575 and 726 ns at bcs_cold and bcs_hot, against 248 and 287 ns on the schematic), still inside its 1000 ns; the cause was not looked into.
 
-The benches on the extracted netlist use ngspice's KLU solver, apart from noise, which ngspice refuses to run under it, and supply, whose operating point failed under KLU for one mismatch sample (design review L7). The ramps of soa and startup step by at most 1 ns and 1 µs. Run on the schematic at the five corners with the earlier steps of 20 ps and 100 ns, every figure agreed within 0.6 mV, 1.9 ns of settling time and 3.2e-4 of the operating-point ratios (design review L6), and soa took 9 s a corner instead of about 110 s.
+The benches use ngspice's KLU solver, apart from noise, which ngspice refuses to run under it, and amp_psrr, which failed under it on the schematic; supply runs its operating point again under the sparse solver when KLU finds none, as for one mismatch sample of the extracted netlist (design review L7). The ramps of soa and startup step by at most 1 ns and 1 µs. Run on the schematic at the five corners with the earlier steps of 20 ps and 100 ns, every figure agreed within 0.8 mV, 1.9 ns of settling time and 3.1e-4 of the operating-point ratios (design review L6), and soa took 9 s a corner instead of about 110 s.

@@ -642,13 +642,13 @@ These findings came from drawing and extracting the amplifier, not from a review
    * - L6
      - The ramps ran with steps of at most 20 ps (10 ns ramp, 2 µs held) and 100 ns (1 ms ramp), about 100,000 points for the short ramp, which took about 110 s a corner on the schematic and would take some 23 minutes a corner on the extracted netlist.
      - medium
-     - Steps of at most 1 ns and 1 µs (``benchkit.RAMPS``). soa and startup were run on the schematic at the five corners with both sets of steps: every figure agreed within 0.6 mV (lv_max at bcs_hot, lower with the larger steps), 0.1 mV on Vce, 1.9 ns of settling time (wcs_cold) and 3.2e-4 on the operating-point ratios. soa fell from about 110 s to 9 s a corner.
+     - Steps of at most 1 ns and 1 µs (``benchkit.RAMPS``). soa and startup were run on the schematic at the five corners with both sets of steps: every figure agreed within 0.8 mV (lv_max at bcs_cold, lower with the larger steps), 0.1 mV on Vce, 1.9 ns of settling time (wcs_cold) and 3.1e-4 on the operating-point ratios. soa fell from about 110 s to 9 s a corner.
      - Rows hbt_vce, lv_terminal, startup and startup_state; the comparison table in the guide (Layout).
    * - L7
-     - On the extracted netlist, mismatch sample 2 at tt had no operating point under KLU (singular matrix at a net of the regulator), while the sparse solver converged to 11.24 mA. ngspice 45 also refuses noise analysis under KLU.
+     - On the extracted netlist, mismatch sample 2 at tt had no operating point under KLU (singular matrix at a net of the regulator), while the sparse solver converged to 11.24 mA. The rejection bench, with its bond wires, failed on a singular matrix under KLU at tt on the schematic. ngspice 45 also refuses noise analysis under KLU.
      - medium
-     - The supply and noise benches keep ngspice's sparse solver; the other benches use KLU (``benchkit.deck(klu=...)``).
-     - Row supply_current in ``signoff/amplifier_layout.toml`` (10 samples); ``tests/test_amp_benches.py::test_solver_choice``.
+     - The noise and rejection benches keep ngspice's sparse solver, and the supply bench runs its operating point again under it when KLU fails; the other benches use KLU (``benchkit.deck(klu=...)``).
+     - Row supply_current in ``signoff/amplifier_layout.toml`` (10 samples); ``tests/test_amp_benches.py::test_solver_choice`` and ``test_supply_falls_back_to_the_sparse_solver``.
    * - L8
      - Magic's extraction puts the resistance of each rppd head between its contacts and the body, about 3 Ω at a 10 µm head of RE1 in this netlist, and takes an npn13G2's current out at one of its emitters, 1.4 Ω from Q1's emitter plate. RE1's heads and Q1's emitter still add about 3 Ω to RE1 after the mend of L1. It was not checked whether the kit's rppd model already holds the head resistance; if it does, the extraction counts it twice.
      - medium
@@ -662,5 +662,5 @@ These findings came from drawing and extracting the amplifier, not from a review
    * - L10
      - With the extracted rows and the faults' extraction, CI would exceed 30 minutes on 2 cores.
      - medium
-     - CI builds the cells beside the unit tests (``.ci/run``, ``make ... BUILT=1``), which build their own cells in scratch folders.
+     - CI builds the cells beside the unit tests (``.ci/run``, ``make ... BUILT=1``), which build their own cells in scratch folders, and the tests start their three long builds (the amplifier, its core and the routed regulator) when they are collected, so that these run beside the other tests (``tests/conftest.py``, ``Early``).
      - CI's total time, in the closing note of each stop.

@@ -31,6 +31,30 @@ def run_klayout(script, what):
     return done.stdout.strip()
 
 
+class Early:
+    """A long build started in its own process when its test module is collected, so that it runs beside the tests
+    before them; wait() fails the test that needs it if the build failed."""
+
+    def __init__(self, command, what, folder, environment=None):
+        self.what, self.folder = what, pathlib.Path(folder)
+        self.process = subprocess.Popen(command, cwd=ROOT, env=environment or kit_environment(), stdout=subprocess.PIPE,
+                                        stderr=subprocess.PIPE, text=True)
+
+    def wait(self):
+        stdout, stderr = self.process.communicate()
+        if self.process.returncode != 0:
+            pytest.fail(f"{self.what} failed:\n{stdout[-4000:]}\n{stderr[-4000:]}")
+        return stdout
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """Start the early build of every module that has tests to run (a module's start_early() returns an Early)."""
+    for module in {item.module for item in items}:
+        start = getattr(module, "start_early", None)
+        if start is not None and getattr(module, "EARLY", None) is None:
+            module.EARLY = start()
+
+
 def build_cells(out, only=""):
     """Build the primitives whose names start with only (every one when empty) into out."""
     print(f"building {only or 'every primitive'} into {out}")

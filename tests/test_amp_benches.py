@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import pathlib
 import re
 import shutil
 import subprocess
@@ -215,6 +216,31 @@ def test_solver_choice(tmp_path):
     print("KLU unless asked not to; gmin either way")
     assert benchkit.KLU_OPTION in default.splitlines() and benchkit.KLU_OPTION not in sparse.splitlines()
     assert benchkit.GMIN_OPTION in default.splitlines() and benchkit.GMIN_OPTION in sparse.splitlines()
+
+
+@pytest.mark.parametrize("failing, calls", [((True,), [True, False]), ((True, False), [True, False]), ((), [True])])
+def test_supply_falls_back_to_the_sparse_solver(monkeypatch, capsys, failing, calls):
+    """KLU's failure runs the operating point again under the sparse solver; a failure under both fails the bench."""
+    supply = load("supply")
+    seen = []
+
+    def operating_point(setup, stem, vectors, lines=None, klu=True):
+        seen.append(klu)
+        if klu in failing:
+            raise bench.BenchError(f"ngspice exited with 1 on {stem}.sp")
+        return {vectors[0]: -5e-5, "i(vvcc)": -11e-3, "v(xdut.vreg)": 1.9}
+
+    setup = benchkit.Setup(pathlib.Path("."), None, None, "tt", 2.5, "27")
+    monkeypatch.setattr(supply.benchkit, "dut", lambda: benchkit.Dut(setup, "", [], 5e-5, "@ref"))
+    monkeypatch.setattr(supply.benchkit, "operating_point", operating_point)
+    if failing == (True, False):
+        with pytest.raises(bench.BenchError):
+            supply.main()
+    else:
+        supply.main()
+        assert "ivcc_ma = 11" in capsys.readouterr().out
+    print(f"KLU fails: {True in failing}, sparse fails: {False in failing}; solvers tried {seen}")
+    assert seen == calls
 
 
 def test_incomplete_cache_is_not_read(tmp_path):

@@ -1,8 +1,9 @@
 """Router cases and the amplifier core's layout read back"""
 
 import json
-import subprocess
+import pathlib
 import sys
+import tempfile
 
 import klayout.db as db
 import pytest
@@ -12,7 +13,7 @@ from acaprim.amp import core as amp_core
 from acaprim.amp import layout as amp_layout
 from acaprim.amp import sizing
 from acaprim.layout import route
-from conftest import ROOT, kit_environment
+from conftest import ROOT, Early
 from readback import Readback
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -221,18 +222,26 @@ def test_drawn_against_netlist(name, key, value):
 
 # the core
 
-@pytest.fixture(scope="module")
-def core(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("core")
+EARLY = None
+
+
+def start_early():
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="acaprim_core_test_"))
     design = amp_layout.plan(sizing.size())
     plan = folder / "plan.json"
     plan.write_text(json.dumps(design))
-    print(f"building wideband_core into {folder}")
-    done = subprocess.run(["klayout", "-zz", "-rd", f"design={plan}", "-rd", f"out={folder}", "-r", str(ROOT / "acaprim/amp/layout.py")],
-                          env=kit_environment(), capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"core build failed:\n{done.stdout}\n{done.stderr}")
-    return folder, design
+    build = Early(["klayout", "-zz", "-rd", f"design={plan}", "-rd", f"out={folder}", "-r", str(ROOT / "acaprim/amp/layout.py")],
+                  "core build", folder)
+    build.design = design
+    return build
+
+
+@pytest.fixture(scope="module")
+def core():
+    build = EARLY or start_early()
+    print(f"waiting for the build of wideband_core into {build.folder}, started when the tests were collected")
+    build.wait()
+    return build.folder, build.design
 
 
 def test_core_ports(core):

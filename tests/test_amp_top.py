@@ -1,14 +1,15 @@
 """The amplifier's top cell: ports, the regulator's return, the ring and the own checks"""
 
-import subprocess
+import pathlib
 import sys
+import tempfile
 
 import klayout.db as db
 import pytest
 
 from acaprim.amp import amp_layout
 from acaprim.layout import base
-from conftest import ROOT, kit_environment
+from conftest import ROOT, Early
 from readback import Readback
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -92,16 +93,20 @@ def test_ring_cases(gap_um, good):
 
 # the built amplifier
 
+EARLY = None
+
+
+def start_early():
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="acaprim_amp_test_"))
+    return Early([sys.executable, "-m", "acaprim.amp.amp_layout", "--out", str(folder)], "amplifier build", folder)
+
+
 @pytest.fixture(scope="module")
-def amp(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("amp")
-    print(f"building wideband_amp into {folder} (about a minute)")
-    done = subprocess.run([sys.executable, "-m", "acaprim.amp.amp_layout", "--out", str(folder)], cwd=ROOT, env=kit_environment(),
-                          capture_output=True, text=True)
-    print(done.stdout[-2000:])
-    if done.returncode != 0:
-        pytest.fail(f"amplifier build failed:\n{done.stdout[-4000:]}\n{done.stderr[-4000:]}")
-    return folder
+def amp():
+    build = EARLY or start_early()
+    print(f"waiting for the build of wideband_amp into {build.folder}, started when the tests were collected")
+    print(build.wait()[-2000:])
+    return build.folder
 
 
 def test_labels_on_metal(amp):

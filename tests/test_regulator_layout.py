@@ -3,8 +3,10 @@
 import collections
 import json
 import os
+import pathlib
 import re
 import subprocess
+import tempfile
 import tomllib
 
 import klayout.db as db
@@ -12,7 +14,7 @@ import pytest
 
 from acaprim import tech
 from acaprim.amp import regulator, regulator_layout
-from conftest import ROOT, run_klayout
+from conftest import ROOT, Early, run_klayout
 from readback import Readback
 
 CASES = ROOT / "tests/cases/regulator_layout_edits.toml"
@@ -362,15 +364,23 @@ regulator_layout.write({out!r})
 """
 
 
-@pytest.fixture(scope="module")
-def routed(tmp_path_factory):
-    """The routed regulator built into a scratch project of its own."""
-    out = tmp_path_factory.mktemp("routed")
+EARLY = None
+
+
+def start_early():
+    out = pathlib.Path(tempfile.mkdtemp(prefix="acaprim_routed_test_"))
     driver = out / "driver.py"
     driver.write_text(ROUTED_DRIVER.format(root=str(ROOT), out=str(out / "build")))
-    print("routing wideband_regulator (about a minute and a half)")
-    print(run_klayout(driver, "routing").split("\n")[-1])
-    return out
+    return Early(["klayout", "-zz", "-r", str(driver)], "routing", out)
+
+
+@pytest.fixture(scope="module")
+def routed():
+    """The routed regulator built into a scratch project of its own."""
+    build = EARLY or start_early()
+    print(f"waiting for the routed wideband_regulator in {build.folder}, started when the tests were collected")
+    print(build.wait().strip().split("\n")[-1])
+    return build.folder
 
 
 @pytest.fixture(scope="module")

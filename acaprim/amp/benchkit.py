@@ -104,8 +104,8 @@ GMIN_OPTION = ".options gmin=1e-10"
 # KLU solves the extracted netlist's matrix 3 to 5 times faster than ngspice's default sparse solver (sp at tt: 24 s
 # against 109 s on one core). ngspice 45 refuses noise analysis under it, and on the extracted netlist of mismatch
 # sample 2 at tt its operating point failed on a singular matrix where the sparse solver's converged, and the
-# rejection bench, with its bond wires, failed on a singular matrix at tt on the schematic. The noise, supply and
-# rejection benches keep the default solver.
+# rejection bench, with its bond wires, failed on a singular matrix at tt on the schematic. The noise and rejection
+# benches keep the default solver, and the supply bench falls back to it.
 KLU_OPTION = ".options klu"
 
 
