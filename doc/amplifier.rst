@@ -1,7 +1,7 @@
 Wideband amplifier
 ==================
 
-The amplifier is a resistive shunt-feedback common-emitter stage (Q1, npn13G2 of Nx 8) followed by an emitter follower (Q2, Nx 4), fed from a local regulated rail VREG. Its netlist is written by ``acaprim.amp.cell`` from the sizing in ``acaprim.amp.sizing``, so that a change of target changes every value that depends on it, and its layout is drawn from the same sizing (Layout, below).
+The amplifier is a resistive shunt-feedback common-emitter stage (Q1, npn13G2 of Nx 10) followed by an emitter follower (Q2, Nx 4), fed from a local regulated rail VREG. Its netlist is written by ``acaprim.amp.cell`` from the sizing in ``acaprim.amp.sizing``, so that a change of target changes every value that depends on it, and its layout is drawn from the same sizing (Layout, below).
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ You write the netlist of either supply form with::
 Sizing
 ------
 
-``python3 -m acaprim.amp.sizing`` prints the sized values and the predictions at the five corners of the specification. The small-signal part uses the hybrid-pi elements of the reference lecture, "High-frequency amplifiers: properties, transistor model and post-layout analysis" (section 1.2, eq. 17), with the card's emitter resistance, base resistance and knee current read from the kit's npn13G2 card, because eq. 17 alone reads 17 % high at 4.5 mA on Nx 4. RF and RL are solved for an S21 of 14.3 dB with an input match, RE1 and the level-shift pull-up RP follow from the DC loop, and RC2 centres Q2's Vce at 1.05 V over the corners. Every resistor is drawn as rppd segments of the sized length. The sizing refuses a result that puts any HBT's Vce above 1.4 V or more than 3 mA through one emitter at any corner, and names the device, the corner and the value.
+``python3 -m acaprim.amp.sizing`` prints the sized values and the predictions at the five corners of the specification. The small-signal part uses the hybrid-pi elements of the reference lecture, "High-frequency amplifiers: properties, transistor model and post-layout analysis" (section 1.2, eq. 17), with the card's emitter resistance, base resistance and knee current read from the kit's npn13G2 card, because eq. 17 alone reads 17 % high at 4.5 mA on Nx 4. RF and RL are solved for an S21 of 14.8 dB with an input match, 0.5 dB above what the extracted layout keeps at wcs_hot (design review L11), RE1 and the level-shift pull-up RP follow from the DC loop, and RC2 centres Q2's Vce at 1.05 V over the corners. Every resistor is drawn as rppd segments of the sized length. The sizing refuses a result that puts any HBT's Vce above 1.4 V or more than 3 mA through one emitter at any corner, and names the device, the corner and the value.
 
 .. list-table:: Sized values at tt (``python3 -m acaprim.amp.sizing``)
    :header-rows: 1
@@ -41,19 +41,19 @@ Sizing
    * - element
      - value
    * - RF
-     - 336 Ω, OUT to IN
+     - 351 Ω, OUT to IN, two series segments
    * - RL
-     - 143 Ω, VREG to Q1's collector
+     - 116 Ω, VREG to Q1's collector
    * - RE1
-     - 9.5 Ω, four parallel segments
+     - 6.8 Ω, five parallel segments
    * - RP
-     - 663 Ω, VREG to IN (the level shift)
+     - 696 Ω, VREG to IN (the level shift)
    * - RC2
-     - 102 Ω, with 70 pF of cap_cmim to VSS
+     - 103 Ω, with 70 pF of cap_cmim to VSS
    * - Q1, Q2
-     - npn13G2 of Nx 8 and Nx 4, about 4.4 mA each
+     - npn13G2 of Nx 10 and Nx 4, 5.5 and 4.4 mA
    * - OUT sink
-     - 5.9 mA, sg13_lv NMOS, 59 units mirrored from NBIAS
+     - 5.9 mA, sg13_lv NMOS, 58 units mirrored from NBIAS
 
 The level shift is the current that RP pulls from VREG into IN. It flows through RF towards OUT and drops about 0.6 Vbe, which puts Q1's collector near 1.45 Vbe. Because the regulator makes VREG proportional to a Vbe, this current tracks Vbe, so Q1's Vce stays within 1.4 V when cold and OUT stays above the sink's saturation when hot. The sizing predicts Q1's Vce of 1.15 to 1.28 V and OUT of 0.36 to 0.39 V. Its tests compare the predicted gm, S21 and Q1's Vce with an ngspice operating point and ``sp`` run at tt (0.4 % on gm, 0.4 dB on S21, 0.3 mV on Vce1), and Vbe with the model at -20, 27 and 85 °C.
 
@@ -150,7 +150,7 @@ You run it with::
    make build
    signoff run signoff/receive_path.toml
 
-On 2 cores the configuration takes about 5.5 minutes, most of it in the two ramps, which startup and soa share through a cache in ``build/amp_ramps``. The table below is written by ``python3 doc/signoff_table.py --run "..."`` from the run's ``build/signoff/receive_path/spec/values.csv``. Each entry is the worst value at that corner, bold where the row is missed.
+In CI on 2 cores its benches took 160 s on the sources of commit 9120c0b; startup and soa share the two ramps through a cache in ``build/amp_ramps``. The table below is written by ``python3 doc/signoff_table.py --run "..."`` from the run's ``build/signoff/receive_path/spec/values.csv``. Each entry is the worst value at that corner, bold where the row is missed.
 
 .. include:: amplifier_signoff_table.rst
 
@@ -159,7 +159,7 @@ Two rows are missed on the schematic, both the project's own rejection rows. The
 Layout
 ------
 
-``make build`` draws ``wideband_amp`` as one cell from the project's primitives (``python3 -m acaprim.amp.amp_layout --out build``). The sizing is turned into a plan under python3 and the cell is drawn under KLayout, so that a change of sizing redraws it. The regulator (``acaprim.amp.regulator_layout``, 376 µm by 236 µm) sits on the left and the core (``acaprim.amp.layout``, 327 µm by 284 µm) on the right, 30 µm apart, with VREG and NBIAS joined across the gap and a ptap ring on VSS around both. Each primitive keeps its own guard ring. The nets are joined by the project's maze router (``acaprim.layout.route``) on Metal3 and Metal4. In the core, Q2 sits directly above Q1 with Q1's collector joined to Q2's base on a short Metal2 bridge, and RF and the level-shift pull-up sit beside Q1. RE1 lies under Q1, and Q1's emitter plate reaches RE1's heads over a Metal5 sheet as wide as the heads. RE1's ground heads reach the VSS pad over a 20 µm TopMetal1 spine that runs down over the sink's row, so that the VSS pad stands under RE1, between IN and OUT. The start-up switch's drain lies under RF's IN end. VSSR joins only CREG's bottom plate and its pad, and VSS is kept from under CREG. The cell is 764.9 µm by 316.1 µm (241,740 µm²).
+``make build`` draws ``wideband_amp`` as one cell from the project's primitives (``python3 -m acaprim.amp.amp_layout --out build``). The sizing is turned into a plan under python3 and the cell is drawn under KLayout, so that a change of sizing redraws it. The regulator (``acaprim.amp.regulator_layout``, 376 µm by 236 µm) sits on the left and the core (``acaprim.amp.layout``, 327 µm by 283 µm) on the right, 30 µm apart, with VREG and NBIAS joined across the gap and a ptap ring on VSS around both. Each primitive keeps its own guard ring. The nets are joined by the project's maze router (``acaprim.layout.route``) on Metal3 and Metal4. In the core, Q2 sits directly above Q1 with Q1's collector joined to Q2's base on a short Metal2 bridge, and RF and the level-shift pull-up sit beside Q1. RE1 lies under Q1, and Q1's emitter plate reaches RE1's heads over a Metal5 sheet as wide as the heads. RE1's ground heads reach the VSS pad over a 20 µm TopMetal1 spine that runs down over the sink's row, so that the VSS pad stands under RE1, between IN and OUT. The start-up switch's drain lies under RF's IN end. VSSR joins only CREG's bottom plate and its pad, and VSS is kept from under CREG. The cell is 764.9 µm by 315.1 µm (240,976 µm²).
 
 The netlist that the layout is drawn from and held to, as ``acaprim.amp.cell`` writes it at the sizing of this commit (``doc/wideband_amp.spice``, written by ``python3 -m acaprim.amp.cell --write doc/wideband_amp.spice``; a test compares it with a fresh one):
 
@@ -172,7 +172,7 @@ The netlist that the layout is drawn from and held to, as ``acaprim.amp.cell`` w
    * - port
      - pad
    * - IN, OUT
-     - 4 µm, on the bottom edge at x = 398 and 559 µm
+     - 4 µm, on the bottom edge at x = 398 and 564 µm
    * - VSS
      - 8 µm, on the bottom edge at x = 492 µm under RE1, joined to the core's spine on TopMetal1
    * - VCC
@@ -195,34 +195,34 @@ The netlist that the layout is drawn from and held to, as ``acaprim.amp.cell`` w
    * - regulator: reference, error amplifier and bias rows
      - 6.5 to 359, 139 to 229
      - 
-   * - core: OUT sink row (59 lv NMOS units)
+   * - core: OUT sink row (lv NMOS units)
      - 411.7, 6.0
      - 159.3 x 15.4
-   * - core: RE1 (four rppd segments in parallel)
-     - 458.2, 35.8
-     - 66.3 x 3.5
-   * - core: Q1 (Nx 8) and Q2 (Nx 4)
-     - 460.6, 47.3 and 471.7, 58.6
-     - 61.6 x 9.3 and 39.4 x 9.3
+   * - core: RE1 (five rppd segments in parallel)
+     - 452.8, 35.8
+     - 77.2 x 3.4
+   * - core: Q1 (Nx 10) and Q2 (Nx 4)
+     - 455.0, 47.1 and 471.7, 58.4
+     - 72.7 x 9.3 and 39.4 x 9.3
    * - core: RF, RP, RL, RC2
      - beside and above Q1 and Q2
      - 
    * - core: CB2 (cap_cmim, 13 units)
-     - 411.7, 93.6
+     - 411.7, 92.6
      - 246.0 x 184.4 and 61.1 x 61.1
    * - core: start-up detector and mirror
-     - 658.2, 6.0
-     - 57 x 58
+     - 637.8, 6.0
+     - 52.2 x 58.3
 
 Sign-off of the layout
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/amplifier_layout.toml`` holds the cell to the kit's DRC (density excluded), LVS against ``build/spice/wideband_amp.spice``, and extraction with wire resistance (2815 fF and 9826 resistors of wiring). On the extracted netlist it holds the rows of the sp bench (s21_1g, bandwidth, s21_crosscheck, k_min, det_max, the stretch row s11_8g) and the supply current with its 10 mismatch samples at tt and nominal at every corner, at the specification's limits. It plants the two feedback faults, each a patch of ``acaprim/amp/layout.py``, and each must fail s21_1g on its own extracted netlist: ``feedback_halved`` draws RF with half its segments (S21 8.9 to 10.6 dB), and ``feedback_via_open`` removes the Via1 cuts at RF's OUT head (S21 -59 to -54 dB). Both layouts also fail LVS.
+``signoff run signoff/amplifier_layout.toml`` holds the cell to the kit's DRC (density excluded), LVS against ``build/spice/wideband_amp.spice``, and extraction with wire resistance (2815 fF and 9861 resistors of wiring). On the extracted netlist it holds the rows of the sp bench (s21_1g, bandwidth, s21_crosscheck, k_min, det_max, the stretch row s11_8g) and the supply current with its 10 mismatch samples at tt and nominal at every corner, at the specification's limits. It plants the two feedback faults, each a patch of ``acaprim/amp/layout.py``, and each must fail s21_1g on its own extracted netlist: ``feedback_halved`` draws RF with half its segments (S21 9.0 to 10.8 dB), and ``feedback_via_open`` removes the Via1 cuts at RF's OUT head (S21 -60 to -54 dB). Both layouts also fail LVS.
 
 ``signoff/receive_path.toml`` keeps the amplifier's schematic, because three of its benches take minutes a corner on the extracted netlist (compress 419 s and twotone 179 s at tt on one core, with KLU), and the whole set would not fit CI's 30 minutes on 2 cores. Every row was therefore run on the extracted netlist by ``python3 study/extracted/run.py --workers 5``, which runs each amplifier bench at the five corners on the netlist of the last ``signoff run signoff/amplifier_layout.toml`` and on the schematic, and writes ``study/extracted/results.md`` and the table below (nominal devices, seed 1; the mismatch samples are in the sign-off run above). Each cell gives the worst value at that corner with its margin to the limit, on the extracted netlist, then on the schematic; a missed row is bold.
 
 .. include:: amplifier_extracted_table.rst
 
-Extraction costs about 10 GHz of bandwidth at tt (24.9 to 15.0 GHz). The extracted wiring puts 155 fF on OUT, most of it along the sink's 155 µm row (design review L4), 44 fF on IN and 30 fF on Q1's collector (sums of the extracted netlist's capacitors on each net), against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 0.9 dB at tt (13.89 to 13.01 dB), where capacitance of this size does not act: that is the resistance still in series with RE1. Shorting the wire resistors of one net at a time in an earlier extraction located it in Q1's emitter net and in the ground return, which the Metal5 sheet and the TopMetal1 spine now carry (design review L1, where S21 at wcs_hot went from 11.30 to 12.08 dB). The rest lies in Magic's extraction of the devices' own terminals, about 3 Ω at each RE1 head and 1.4 Ω at Q1's emitter (design review L8). NF at 5 GHz is missed after extraction at wcs_hot (5.27 dB), where the schematic leaves only 0.08 dB, and S11 (stretch) is missed there too. The project's rejection rows stay missed after extraction, and by more: amp_psrr_ac reads 19.01 dB at bcs_cold and amp_psrr_tone 19.51 dB (19.55 and 20.01 dB on the schematic). The start-up settles later on the extracted netlist at the fast corners (575 and 726 ns at bcs_cold and bcs_hot, against 248 and 287 ns on the schematic), still inside its 1000 ns; the cause was not looked into.
+Extraction costs 8.1 GHz of bandwidth at tt (22.06 to 13.93 GHz). The extracted wiring puts 155 fF on OUT, most of it along the sink's 155 µm row (design review L4), 44 fF on IN and 30 fF on Q1's collector (sums of the extracted netlist's capacitors on each net, Q1 then on Nx 8), against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 1.2 dB at tt (14.39 to 13.20 dB), where capacitance of this size does not act: that is resistance in series with RE1. Shorting the wire resistors of one net at a time in an earlier extraction located it in Q1's emitter net and in the ground return, which the Metal5 sheet and the TopMetal1 spine now carry (design review L1). The rest lies in Magic's extraction of the devices' own terminals, about 3 Ω at each RE1 head and 1.4 Ω at Q1's emitter (design review L8), which weighs more against RE1's 6.8 Ω than it did against 9.5 Ω; the sizing's S21 target of 14.8 dB covers it. With Q1 on Nx 8 and a target of 14.3 dB, NF at 5 GHz read 5.27 dB at wcs_hot after extraction, over its 5 dB. A noise run of the noise bench's schematic deck at wcs_hot, with Q1 on Nx 8, that printed every device's share of the output noise at 5 GHz gave Q1 57 % (its base resistance 27.5 %, its collector shot noise 12.5 %), RE1 18 %, RF 9 %, RL 7 %, the level-shift pull-up 4 % and Q2 3 %. Q1 on Nx 10 at the same current per emitter lowers its base resistance, and NF after extraction is at most 4.71 dB (design review L11). S11 (stretch) is missed after extraction at wcs_hot (-8.95 dB). The project's rejection rows stay missed after extraction, as on the schematic (the table). The start-up settles later on the extracted netlist at the fast corners (636 ns at bcs_cold against 275 ns on the schematic), still inside its 1000 ns; the cause was not looked into. On the schematic at tt, the supply current at the end of the 10 ns ramp's 2 µs hold stands 0.48 % above its operating point (1.0048 against the row's 1.02; with Q1 on Nx 8 it was within 0.01 %); the extracted netlist settles within 0.001 % there.
 
 The benches use ngspice's KLU solver, apart from noise, which ngspice refuses to run under it, and amp_psrr, which failed under it on the schematic; supply runs its operating point again under the sparse solver when KLU finds none, as for one mismatch sample of the extracted netlist (design review L7). The ramps of soa and startup step by at most 1 ns and 1 µs. Run on the schematic at the five corners with the earlier steps of 20 ps and 100 ns, every figure agreed within 0.8 mV, 1.9 ns of settling time and 3.1e-4 of the operating-point ratios (design review L6), and soa took 9 s a corner instead of about 110 s.

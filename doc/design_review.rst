@@ -617,7 +617,7 @@ These findings came from drawing and extracting the amplifier, not from a review
    * - L1
      - After extraction S21 at 1 GHz fell to 11.30 dB (wcs_hot) and 11.34 dB (bcs_hot), and NF at 5 GHz rose to 5.49 dB (wcs_hot). Shorting the wire resistors of one net at a time in the extracted netlist at tt showed the cause: S21 rose from 12.14 to 13.04 dB with Q1's emitter net shorted and to 13.55 dB with VSS shorted (13.84 dB with capacitance only). Routed on 3 µm of Metal3 and Metal4, the emitter net held 3.5 Ω, and RE1's ground heads lay 3.8 to 9.1 Ω from the VSS pad, in series with RE1's 9.5 Ω.
      - high
-     - Q1's emitter plate now reaches RE1's heads over a Metal5 sheet as wide as the heads, and RE1's ground heads reach the VSS pad, which now stands under RE1, over a 20 µm TopMetal1 spine that crosses the sink (``acaprim.amp.layout``). S21 is met after extraction at every corner (12.08 dB at wcs_hot, 12.21 dB at bcs_hot). NF stays missed: 5.27 dB at wcs_hot against 4.92 dB on the schematic. What remains lies in the extraction of the devices' own terminals (L8); the schematic's NF margin at wcs_hot is 0.08 dB, so NF needs a change of sizing, not tried yet.
+     - Q1's emitter plate now reaches RE1's heads over a Metal5 sheet as wide as the heads, and RE1's ground heads reach the VSS pad, which now stands under RE1, over a 20 µm TopMetal1 spine that crosses the sink (``acaprim.amp.layout``). With the sizing of that time (Q1 on Nx 8), S21 was then met after extraction at every corner (12.08 dB at wcs_hot, 12.21 dB at bcs_hot). NF stayed missed at 5.27 dB at wcs_hot against 4.92 dB on the schematic; what remains lies in the extraction of the devices' own terminals (L8), and the change of sizing in L11 meets it.
      - ``signoff/amplifier_layout.toml`` (rows s21_1g and the others of sp); ``study/extracted/results.md`` for NF; row nf_5g on ``signoff/pending``; ``tests/test_amp_top.py::test_emitter_sheet_and_ground_spine``.
    * - L2
      - On the extracted netlist the sp bench took 89 to 301 s a corner, amp_psrr 638 s, and a startup run had not ended its first ramp after 14 minutes, so the amplifier's rows on the extracted netlist did not fit CI's 30 minutes.
@@ -664,3 +664,8 @@ These findings came from drawing and extracting the amplifier, not from a review
      - medium
      - CI builds the cells beside the unit tests (``.ci/run``, ``make ... BUILT=1``), which build their own cells in scratch folders, and the tests start their three long builds (the amplifier, its core and the routed regulator) when they are collected, so that these run beside the other tests (``tests/conftest.py``, ``Early``).
      - CI's total time, in the closing note of each stop.
+   * - L11
+     - With the wiring mended (L1), NF at 5 GHz still read 5.27 dB at wcs_hot after extraction, and S21 kept only 0.08 dB there. At wcs_hot on the schematic Q1 made 57 % of the amplifier's output noise at 5 GHz (its base resistance 27.5 %), RE1 18 %, RF 9 % and RL 7 %.
+     - high
+     - Q1 on Nx 10 at the same 0.55 mA per emitter (5.5 mA), which lowers its base resistance, and the sizing's S21 target raised from 14.3 to 14.8 dB for the extraction's loss. In a copy of the sources with both changes, ``signoff/amplifier_layout.toml`` without its faults gave after extraction S21 12.25 to 13.72 dB, bandwidth 10.87 to 17.83 GHz, K at least 1.133 and the supply current 9.45 to 14.59 mA, and the noise bench gave NF 3.02 to 4.71 dB. The bandwidth's margin at wcs_hot fell from 1.6 to 0.9 GHz.
+     - Rows of ``signoff/amplifier_layout.toml``; ``study/extracted/results.md``.

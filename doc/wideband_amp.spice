@@ -3,19 +3,20 @@
 Xcore IN OUT VREG VSS NBIAS wideband_core
 Xreg VCC VREG VSS VSSR NBIAS wideband_regulator
 .ends
-* wideband_core: S21 14.30 dB, Ic1 4.407 mA, sink 5.918 mA, NBIAS 102.96 uA, VREG 1.8929 V at tt
+* wideband_core: S21 14.79 dB, Ic1 5.509 mA, sink 5.851 mA, NBIAS 103.73 uA, VREG 1.8929 V at tt
 .subckt wideband_core IN OUT VREG VSS NBIAS
-XQ1 C1 IN E1 VSS npn13G2 Nx=8
+XQ1 C1 IN E1 VSS npn13G2 Nx=10
 XQ2 C2 C1 OUT VSS npn13G2 Nx=4
-XRE11 E1 VSS VSS rppd w=10u l=1.185u b=0
-XRE12 E1 VSS VSS rppd w=10u l=1.185u b=0
-XRE13 E1 VSS VSS rppd w=10u l=1.185u b=0
-XRE14 E1 VSS VSS rppd w=10u l=1.185u b=0
-XRL1 VREG C1 VSS rppd w=8u l=4.15u b=0
-XRF1 OUT RF_1 VSS rppd w=4u l=2.32u b=0
-XRF2 RF_1 IN VSS rppd w=4u l=2.32u b=0
-XRP1 VREG IN VSS rppd w=4u l=9.965u b=0
-XRC21 VREG C2 VSS rppd w=8u l=2.87u b=0
+XRE11 E1 VSS VSS rppd w=10u l=1.04u b=0
+XRE12 E1 VSS VSS rppd w=10u l=1.04u b=0
+XRE13 E1 VSS VSS rppd w=10u l=1.04u b=0
+XRE14 E1 VSS VSS rppd w=10u l=1.04u b=0
+XRE15 E1 VSS VSS rppd w=10u l=1.04u b=0
+XRL1 VREG C1 VSS rppd w=8u l=3.29u b=0
+XRF1 OUT RF_1 VSS rppd w=4u l=2.44u b=0
+XRF2 RF_1 IN VSS rppd w=4u l=2.44u b=0
+XRP1 VREG IN VSS rppd w=4u l=10.475u b=0
+XRC21 VREG C2 VSS rppd w=8u l=2.905u b=0
 XCB21 C2 VSS cap_cmim w=59.86u l=59.86u
 XCB22 C2 VSS cap_cmim w=59.86u l=59.86u
 XCB23 C2 VSS cap_cmim w=59.86u l=59.86u
@@ -35,7 +36,7 @@ XMS2 OUT NG VSS VSS sg13_lv_nmos w=100u l=0.5u ng=20
 XMS3 OUT NG VSS VSS sg13_lv_nmos w=100u l=0.5u ng=20
 XMS4 OUT NG VSS VSS sg13_lv_nmos w=100u l=0.5u ng=20
 XMS5 OUT NG VSS VSS sg13_lv_nmos w=100u l=0.5u ng=20
-XMS6 OUT NG VSS VSS sg13_lv_nmos w=90u l=0.5u ng=18
+XMS6 OUT NG VSS VSS sg13_lv_nmos w=80u l=0.5u ng=16
 XRG1 NBIAS NG VSS rppd w=0.5u l=19.405u b=0
 XCG1 NG VSS cap_cmim w=36.46u l=36.46u
 XRDT1 VREG RDT_1 VSS rppd w=0.5u l=35.16u b=0

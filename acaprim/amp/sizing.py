@@ -36,11 +36,14 @@ class SizingError(RuntimeError):
 
 @dataclasses.dataclass
 class Targets:
-    s21_db: float = 14.3
+    # The schematic's S21 stands 0.5 dB above what the extracted layout keeps at wcs_hot (12.25 dB there): extraction
+    # adds about 3 ohm of emitter resistance to RE1 (design review L8, L11).
+    s21_db: float = 14.8
     q1_ma_per_emitter: float = 0.55
     q2_ma_per_emitter: float = 1.1
-    # Nx 8 halves Q1's base resistance, which held NF at 5 GHz above 5 dB at wcs_hot with Nx 4
-    q1_nx: int = 8
+    # Nx 8 halved Q1's base resistance, which held NF at 5 GHz above 5 dB at wcs_hot with Nx 4; after extraction Nx 8
+    # still read 5.27 dB there, and Nx 10 reads 4.71 dB (design review L11)
+    q1_nx: int = 10
     q2_nx: int = 4
     vcc: float = 2.5
     # VREG = vreg_per_vbe times the Vbe of an Nx=1 npn13G2 at the reference current. The regulator's

@@ -95,8 +95,9 @@ def main():
                "alter @vboard[acmag] = 0", "alter @vsig[acmag] = 1",
                f"ac lin 1 {GAIN_AT:g} {GAIN_AT:g}", "wrdata psrr_s21.txt v(sig) v(load)",
                "set filetype=binary", "save v(board_vcc) v(load)",
-               # the trapezoidal rule stopped at the tone's first picosecond (timestep too small at tt and wcs_cold)
-               "option method=gear",
+               # the trapezoidal rule stopped at the tone's first picosecond (timestep too small at tt and wcs_cold), and
+               # with Q1 on Nx 10 so did Gear at wcs_cold under the default 10 Newton iterations a time point
+               "option method=gear itl4=200",
                f"tran {TONE_STEP:g} {WINDOW[1]:g} 0 {TONE_STEP:g}", "write psrr_tone.raw v(board_vcc) v(load)"]
     title = "amp_psrr: ripple on the board's VCC to OUT, on bond wires"
     output = benchkit.simulate(setup, "amp_psrr", benchkit.deck(setup, title, deck_lines(), control, klu=False))
