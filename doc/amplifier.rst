@@ -154,7 +154,7 @@ In CI on 2 cores its benches took 160 s on the sources of commit 9120c0b; startu
 
 .. include:: amplifier_signoff_table.rst
 
-Two rows are missed on the schematic, both the project's own rejection rows. The amplifier-level rejection falls to 19.4 dB at 1 GHz at wcs_cold and 19.6 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 22.3 dB at wcs_cold without it, and the 0.97 GHz tone reads 19.9 dB at wcs_cold (design review A3, V5 and B7). With the start-up switch every HBT stays within 1.4 V over the operating point and both ramps: Q1 reaches 1.352 V at wcs_cold on the 10 ns ramp, the follower 1.342 V and the detector XQD 1.321 V at bcs_cold. Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.
+Two rows are missed on the schematic, both the project's own rejection rows. The amplifier-level rejection falls to 19.0 dB at 1 GHz at wcs_cold and 19.2 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 21.7 dB at wcs_cold without it, and the 0.97 GHz tone reads 19.4 dB at wcs_cold (design review A3, V5 and B7); with Q1 on Nx 8 they were 19.4, 19.6 and 19.9 dB. With the start-up switch every HBT stays within 1.4 V over the operating point and both ramps: Q1 reaches 1.341 V at wcs_cold on the 10 ns ramp, and the detector XQD 1.319 V at bcs_cold. Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.
 
 Layout
 ------
@@ -219,10 +219,10 @@ Sign-off of the layout
 
 ``signoff run signoff/amplifier_layout.toml`` holds the cell to the kit's DRC (density excluded), LVS against ``build/spice/wideband_amp.spice``, and extraction with wire resistance (2815 fF and 9861 resistors of wiring). On the extracted netlist it holds the rows of the sp bench (s21_1g, bandwidth, s21_crosscheck, k_min, det_max, the stretch row s11_8g) and the supply current with its 10 mismatch samples at tt and nominal at every corner, at the specification's limits. It plants the two feedback faults, each a patch of ``acaprim/amp/layout.py``, and each must fail s21_1g on its own extracted netlist: ``feedback_halved`` draws RF with half its segments (S21 9.0 to 10.8 dB), and ``feedback_via_open`` removes the Via1 cuts at RF's OUT head (S21 -60 to -54 dB). Both layouts also fail LVS.
 
-``signoff/receive_path.toml`` keeps the amplifier's schematic, because three of its benches take minutes a corner on the extracted netlist (compress 419 s and twotone 179 s at tt on one core, with KLU), and the whole set would not fit CI's 30 minutes on 2 cores. Every row was therefore run on the extracted netlist by ``python3 study/extracted/run.py --workers 5``, which runs each amplifier bench at the five corners on the netlist of the last ``signoff run signoff/amplifier_layout.toml`` and on the schematic, and writes ``study/extracted/results.md`` and the table below (nominal devices, seed 1; the mismatch samples are in the sign-off run above). Each cell gives the worst value at that corner with its margin to the limit, on the extracted netlist, then on the schematic; a missed row is bold.
+``signoff/receive_path.toml`` keeps the amplifier's schematic, because three of its benches take minutes a corner on the extracted netlist (compress 419 s and twotone 179 s at tt on one core, with KLU), and the whole set would not fit CI's 30 minutes on 2 cores. Every row was therefore run on the extracted netlist by ``python3 study/extracted/run.py``, which runs each amplifier bench at the five corners on the netlist of the last ``signoff run signoff/amplifier_layout.toml`` (or the one given by ``--extracted``) and on the schematic, and writes ``study/extracted/results.md`` and the table below (nominal devices, seed 1; the mismatch samples are in the sign-off run above). Each cell gives the worst value at that corner with its margin to the limit, on the extracted netlist, then on the schematic; a missed row is bold.
 
 .. include:: amplifier_extracted_table.rst
 
-Extraction costs 8.1 GHz of bandwidth at tt (22.06 to 13.93 GHz). The extracted wiring puts 155 fF on OUT, most of it along the sink's 155 µm row (design review L4), 44 fF on IN and 30 fF on Q1's collector (sums of the extracted netlist's capacitors on each net, Q1 then on Nx 8), against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 1.2 dB at tt (14.39 to 13.20 dB), where capacitance of this size does not act: that is resistance in series with RE1. Shorting the wire resistors of one net at a time in an earlier extraction located it in Q1's emitter net and in the ground return, which the Metal5 sheet and the TopMetal1 spine now carry (design review L1). The rest lies in Magic's extraction of the devices' own terminals, about 3 Ω at each RE1 head and 1.4 Ω at Q1's emitter (design review L8), which weighs more against RE1's 6.8 Ω than it did against 9.5 Ω; the sizing's S21 target of 14.8 dB covers it. With Q1 on Nx 8 and a target of 14.3 dB, NF at 5 GHz read 5.27 dB at wcs_hot after extraction, over its 5 dB. A noise run of the noise bench's schematic deck at wcs_hot, with Q1 on Nx 8, that printed every device's share of the output noise at 5 GHz gave Q1 57 % (its base resistance 27.5 %, its collector shot noise 12.5 %), RE1 18 %, RF 9 %, RL 7 %, the level-shift pull-up 4 % and Q2 3 %. Q1 on Nx 10 at the same current per emitter lowers its base resistance, and NF after extraction is at most 4.71 dB (design review L11). S11 (stretch) is missed after extraction at wcs_hot (-8.95 dB). The project's rejection rows stay missed after extraction, as on the schematic (the table). The start-up settles later on the extracted netlist at the fast corners (636 ns at bcs_cold against 275 ns on the schematic), still inside its 1000 ns; the cause was not looked into. On the schematic at tt, the supply current at the end of the 10 ns ramp's 2 µs hold stands 0.48 % above its operating point (1.0048 against the row's 1.02; with Q1 on Nx 8 it was within 0.01 %); the extracted netlist settles within 0.001 % there.
+Extraction costs 8.1 GHz of bandwidth at tt (22.06 to 13.93 GHz). The extracted wiring puts 155 fF on OUT, most of it along the sink's 155 µm row (design review L4), 44 fF on IN and 30 fF on Q1's collector (sums of the extracted netlist's capacitors on each net, Q1 then on Nx 8), against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 1.2 dB at tt (14.39 to 13.20 dB), where capacitance of this size does not act: that is resistance in series with RE1. Shorting the wire resistors of one net at a time in an earlier extraction located it in Q1's emitter net and in the ground return, which the Metal5 sheet and the TopMetal1 spine now carry (design review L1). The rest lies in Magic's extraction of the devices' own terminals, about 3 Ω at each RE1 head and 1.4 Ω at Q1's emitter (design review L8), which weighs more against RE1's 6.8 Ω than it did against 9.5 Ω; the sizing's S21 target of 14.8 dB covers it. With Q1 on Nx 8 and a target of 14.3 dB, NF at 5 GHz read 5.27 dB at wcs_hot after extraction, over its 5 dB. A noise run of the noise bench's schematic deck at wcs_hot, with Q1 on Nx 8, that printed every device's share of the output noise at 5 GHz gave Q1 57 % (its base resistance 27.5 %, its collector shot noise 12.5 %), RE1 18 %, RF 9 %, RL 7 %, the level-shift pull-up 4 % and Q2 3 %. Q1 on Nx 10 at the same current per emitter lowers its base resistance, and NF after extraction is at most 4.71 dB (design review L11). S11 (stretch) is missed after extraction at wcs_hot (-8.95 dB). The project's rejection rows stay missed after extraction, as on the schematic (the table). The start-up settles later on the extracted netlist at the fast corners (636 ns at bcs_cold and 812 ns at bcs_hot, against 275 and 309 ns on the schematic), still inside its 1000 ns; the cause was not looked into. On the schematic at tt, the supply current at the end of the 10 ns ramp's 2 µs hold stands 0.48 % above its operating point (1.0048 against the row's 1.02; with Q1 on Nx 8 it was within 0.01 %); the extracted netlist settles within 0.001 % there.
 
 The benches use ngspice's KLU solver, apart from noise, which ngspice refuses to run under it, and amp_psrr, which failed under it on the schematic; supply runs its operating point again under the sparse solver when KLU finds none, as for one mismatch sample of the extracted netlist (design review L7). The ramps of soa and startup step by at most 1 ns and 1 µs. Run on the schematic at the five corners with the earlier steps of 20 ps and 100 ns, every figure agreed within 0.8 mV, 1.9 ns of settling time and 3.1e-4 of the operating-point ratios (design review L6), and soa took 9 s a corner instead of about 110 s.

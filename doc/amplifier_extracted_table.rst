@@ -12,134 +12,134 @@
      - bcs_hot
    * - s21_1g
      - min 12 dB
-     - 13.01 (+1.01) | 13.89 (+1.89)
-     - 13.44 (+1.44) | 14.33 (+2.33)
-     - 12.08 (+0.0841) | 12.95 (+0.947)
-     - 13.53 (+1.53) | 14.38 (+2.38)
-     - 12.21 (+0.206) | 13.07 (+1.07)
+     - 13.2 (+1.2) | 14.39 (+2.39)
+     - 13.63 (+1.63) | 14.83 (+2.83)
+     - 12.25 (+0.251) | 13.38 (+1.38)
+     - 13.72 (+1.72) | 14.9 (+2.9)
+     - 12.38 (+0.377) | 13.54 (+1.54)
    * - bandwidth
      - min 10 GHz
-     - 14.97 (+4.97) | 24.85 (+14.9)
-     - 13.05 (+3.05) | 21.14 (+11.1)
-     - 11.59 (+1.59) | 18.72 (+8.72)
-     - 19.24 (+9.24) | 33.13 (+23.1)
-     - 16.75 (+6.75) | 28.67 (+18.7)
+     - 13.93 (+3.93) | 22.06 (+12.1)
+     - 12.17 (+2.17) | 18.79 (+8.79)
+     - 10.87 (+0.871) | 16.95 (+6.95)
+     - 17.83 (+7.83) | 29.07 (+19.1)
+     - 15.64 (+5.64) | 25.75 (+15.8)
    * - s21_crosscheck
      - max 0.1 dB
-     - 2.229e-06 (+0.1) | 1.198e-06 (+0.1)
-     - 1.82e-06 (+0.1) | 1.353e-06 (+0.1)
-     - 1.975e-06 (+0.1) | 2.817e-06 (+0.1)
-     - 2.141e-06 (+0.1) | 1.161e-06 (+0.1)
-     - 1.589e-06 (+0.1) | 1.909e-06 (+0.1)
+     - 2.021e-06 (+0.1) | 1.086e-06 (+0.1)
+     - 1.751e-06 (+0.1) | 2.266e-06 (+0.1)
+     - 2.334e-06 (+0.1) | 1.627e-06 (+0.1)
+     - 1.495e-06 (+0.1) | 9.843e-07 (+0.1)
+     - 2.494e-06 (+0.1) | 1.18e-06 (+0.1)
    * - nf_5g
      - max 5 dB
-     - 4.251 (+0.749) | 3.926 (+1.07)
-     - 4.011 (+0.989) | 3.726 (+1.27)
-     - **5.269 (-0.269)** | 4.923 (+0.0774)
-     - 3.434 (+1.57) | 3.135 (+1.87)
-     - 4.664 (+0.336) | 4.294 (+0.706)
+     - 3.759 (+1.24) | 3.384 (+1.62)
+     - 3.53 (+1.47) | 3.2 (+1.8)
+     - 4.709 (+0.291) | 4.3 (+0.7)
+     - 3.018 (+1.98) | 2.68 (+2.32)
+     - 4.154 (+0.846) | 3.726 (+1.27)
    * - k_min
      - min 1
-     - 1.209 (+0.209) | 1.158 (+0.158)
-     - 1.303 (+0.303) | 1.239 (+0.239)
-     - 1.384 (+0.384) | 1.309 (+0.309)
-     - 1.096 (+0.0956) | 1.04 (+0.0402)
-     - 1.166 (+0.166) | 1.108 (+0.108)
+     - 1.248 (+0.248) | 1.18 (+0.18)
+     - 1.321 (+0.321) | 1.234 (+0.234)
+     - 1.409 (+0.409) | 1.31 (+0.31)
+     - 1.133 (+0.133) | 1.059 (+0.0589)
+     - 1.207 (+0.207) | 1.13 (+0.13)
    * - det_max
      - max 1
-     - 0.3833 (+0.617) | 0.217 (+0.783)
-     - 0.3833 (+0.617) | 0.2299 (+0.77)
-     - 0.4124 (+0.588) | 0.2993 (+0.701)
-     - 0.3495 (+0.651) | 0.2473 (+0.753)
-     - 0.3867 (+0.613) | 0.2115 (+0.789)
+     - 0.3753 (+0.625) | 0.2046 (+0.795)
+     - 0.3734 (+0.627) | 0.2212 (+0.779)
+     - 0.4049 (+0.595) | 0.2804 (+0.72)
+     - 0.3443 (+0.656) | 0.2537 (+0.746)
+     - 0.3817 (+0.618) | 0.2093 (+0.791)
    * - supply_current
      - max 20 mA
-     - 11.07 (+8.93) | 11.57 (+8.43)
-     - 10.97 (+9.03) | 11.39 (+8.61)
-     - 8.84 (+11.2) | 9.149 (+10.9)
-     - 13.52 (+6.48) | 14.21 (+5.79)
-     - 10.85 (+9.15) | 11.37 (+8.63)
+     - 11.93 (+8.07) | 12.58 (+7.42)
+     - 11.84 (+8.16) | 12.39 (+7.61)
+     - 9.449 (+10.6) | 9.84 (+10.2)
+     - 14.59 (+5.41) | 15.49 (+4.51)
+     - 11.6 (+8.4) | 12.28 (+7.72)
    * - hbt_vce
      - max 1.4 V
-     - 1.265 (+0.135) | 1.267 (+0.133)
-     - 1.337 (+0.0629) | 1.343 (+0.0568)
-     - 1.229 (+0.171) | 1.231 (+0.169)
-     - 1.308 (+0.0922) | 1.32 (+0.0796)
+     - 1.266 (+0.134) | 1.266 (+0.134)
+     - 1.335 (+0.0655) | 1.341 (+0.0588)
+     - 1.23 (+0.17) | 1.231 (+0.169)
+     - 1.305 (+0.0947) | 1.319 (+0.0808)
      - 1.194 (+0.206) | 1.196 (+0.204)
    * - lv_terminal
      - max 1.32 V
-     - 0.4786 (+0.841) | 0.4755 (+0.844)
-     - 0.5372 (+0.783) | 0.5355 (+0.785)
-     - 0.4827 (+0.837) | 0.4782 (+0.842)
-     - 0.4656 (+0.854) | 0.4645 (+0.855)
-     - 0.4143 (+0.906) | 0.4137 (+0.906)
+     - 0.4787 (+0.841) | 0.4756 (+0.844)
+     - 0.5373 (+0.783) | 0.5355 (+0.784)
+     - 0.4827 (+0.837) | 0.4783 (+0.842)
+     - 0.4657 (+0.854) | 0.4646 (+0.855)
+     - 0.4144 (+0.906) | 0.4138 (+0.906)
    * - hbt_current
      - max 3 mA
-     - 1.047 (+1.95) | 1.055 (+1.94)
-     - 0.9779 (+2.02) | 0.9864 (+2.01)
-     - 0.8645 (+2.14) | 0.8743 (+2.13)
-     - 1.253 (+1.75) | 1.262 (+1.74)
-     - 1.098 (+1.9) | 1.109 (+1.89)
+     - 1.039 (+1.96) | 1.045 (+1.95)
+     - 0.9736 (+2.03) | 0.9796 (+2.02)
+     - 0.8603 (+2.14) | 0.8693 (+2.13)
+     - 1.243 (+1.76) | 1.248 (+1.75)
+     - 1.089 (+1.91) | 1.098 (+1.9)
    * - rppd_density
      - max 1.2 mA/um
-     - 0.5235 (+0.677) | 0.5575 (+0.642)
-     - 0.537 (+0.663) | 0.5763 (+0.624)
-     - 0.4322 (+0.768) | 0.4372 (+0.763)
-     - 0.6448 (+0.555) | 0.7122 (+0.488)
-     - 0.5489 (+0.651) | 0.5546 (+0.645)
+     - 0.6293 (+0.571) | 0.697 (+0.503)
+     - 0.6568 (+0.543) | 0.7136 (+0.486)
+     - 0.4705 (+0.73) | 0.5083 (+0.692)
+     - 0.7931 (+0.407) | 0.8889 (+0.311)
+     - 0.5668 (+0.633) | 0.6358 (+0.564)
    * - reference_alive
      - min 0.5
-     - 0.9875 (+0.488) | 0.997 (+0.497)
-     - 0.9607 (+0.461) | 0.9691 (+0.469)
+     - 0.9875 (+0.487) | 0.997 (+0.497)
+     - 0.9606 (+0.461) | 0.9691 (+0.469)
      - 0.8203 (+0.32) | 0.8274 (+0.327)
      - 1.172 (+0.672) | 1.185 (+0.685)
-     - 0.9961 (+0.496) | 1.007 (+0.507)
+     - 0.996 (+0.496) | 1.007 (+0.507)
    * - startup_state
      - min 0.98, max 1.02
-     - 1 (+0.02) | 1 (+0.0198)
+     - 1 (+0.02) | 1.005 (+0.0152)
      - 0.9999 (+0.0199) | 1 (+0.0197)
-     - 1.001 (+0.0193) | 1 (+0.0199)
+     - 1 (+0.02) | 1 (+0.0199)
      - 1 (+0.0199) | 1 (+0.0198)
      - 1 (+0.02) | 1 (+0.0199)
    * - startup
      - max 1000 ns
-     - 359 (+641) | 365.8 (+634)
-     - 478.9 (+521) | 469.9 (+530)
-     - 516.2 (+484) | 501 (+499)
-     - 575.2 (+425) | 248.2 (+752)
-     - 725.8 (+274) | 287.2 (+713)
+     - 387.5 (+613) | 395.9 (+604)
+     - 504.7 (+495) | 490.3 (+510)
+     - 540.5 (+459) | 522.7 (+477)
+     - 636.1 (+364) | 274.7 (+725)
+     - 811.7 (+188) | 309.2 (+691)
    * - s11_8g
      - max -10 dB (stretch)
-     - -11.01 (+1.01) | -18.75 (+8.75)
-     - -10.59 (+0.587) | -17.91 (+7.91)
-     - **-8.732 (-1.27)** | -13.37 (+3.37)
-     - -13.16 (+3.16) | -17.26 (+7.26)
-     - -10.54 (+0.536) | -18.16 (+8.16)
+     - -11.13 (+1.13) | -20.14 (+10.1)
+     - -10.78 (+0.775) | -18.47 (+8.47)
+     - **-8.947 (-1.05)** | -13.59 (+3.59)
+     - -13.34 (+3.34) | -16.16 (+6.16)
+     - -10.81 (+0.807) | -19.68 (+9.68)
    * - op1db
      - min -3 dBm (stretch)
-     - **-5.95 (-2.95)** | **-5.616 (-2.62)**
-     - **-6.387 (-3.39)** | **-5.975 (-2.98)**
-     - **-7.461 (-4.46)** | **-7.013 (-4.01)**
-     - **-4.758 (-1.76)** | **-4.458 (-1.46)**
-     - **-5.878 (-2.88)** | **-5.563 (-2.56)**
+     - **-5.946 (-2.95)** | **-5.588 (-2.59)**
+     - **-6.337 (-3.34)** | **-5.948 (-2.95)**
+     - **-7.433 (-4.43)** | **-7.024 (-4.02)**
+     - **-4.752 (-1.75)** | **-4.474 (-1.47)**
+     - **-5.897 (-2.9)** | **-5.541 (-2.54)**
    * - oip3
      - min 5 dBm (stretch)
-     - 8.255 (+3.25) | 8.997 (+4)
-     - 8.352 (+3.35) | 9.135 (+4.13)
-     - 5.678 (+0.678) | 6.344 (+1.34)
-     - 10.56 (+5.56) | 11.34 (+6.34)
-     - 7.609 (+2.61) | 8.869 (+3.87)
+     - 8.225 (+3.22) | 8.975 (+3.97)
+     - 8.336 (+3.34) | 9.118 (+4.12)
+     - 5.65 (+0.65) | 6.318 (+1.32)
+     - 10.52 (+5.52) | 11.3 (+6.3)
+     - 7.568 (+2.57) | 8.338 (+3.34)
    * - amp_psrr_ac
      - min 20 dB
-     - 20.49 (+0.493) | 21 (+1)
-     - **19.21 (-0.788)** | **19.43 (-0.575)**
-     - 22.17 (+2.17) | 22.73 (+2.73)
-     - **19.01 (-0.99)** | **19.55 (-0.45)**
-     - 21.52 (+1.52) | 22 (+2)
+     - 20.36 (+0.356) | 20.68 (+0.682)
+     - **18.97 (-1.03)** | **18.97 (-1.03)**
+     - 22.11 (+2.11) | 22.47 (+2.47)
+     - **18.85 (-1.15)** | **19.21 (-0.786)**
+     - 21.45 (+1.45) | 21.74 (+1.74)
    * - amp_psrr_tone
      - min 20 dB
-     - 20.97 (+0.975) | 21.45 (+1.45)
-     - **19.7 (-0.297)** | **19.9 (-0.101)**
-     - 22.64 (+2.64) | 23.17 (+3.17)
-     - **19.51 (-0.487)** | 20.01 (+0.0128)
-     - 22.03 (+2.03) | 22.46 (+2.46)
+     - 20.84 (+0.836) | 21.13 (+1.13)
+     - **19.46 (-0.539)** | **19.44 (-0.558)**
+     - 22.58 (+2.58) | 22.92 (+2.92)
+     - **19.36 (-0.642)** | **19.68 (-0.324)**
+     - 21.95 (+1.95) | 22.2 (+2.2)
