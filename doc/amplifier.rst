@@ -225,4 +225,4 @@ Sign-off of the layout
 
 Extraction costs 8.1 GHz of bandwidth at tt (22.06 to 13.93 GHz). The extracted wiring puts 155 fF on OUT, most of it along the sink's 155 µm row (design review L4), 44 fF on IN and 30 fF on Q1's collector (sums of the extracted netlist's capacitors on each net, Q1 then on Nx 8), against a few fF of junction at each node in the schematic, so the poles at OUT and at Q1's collector fall. S21 at 1 GHz falls by 1.2 dB at tt (14.39 to 13.20 dB), where capacitance of this size does not act: that is resistance in series with RE1. Shorting the wire resistors of one net at a time in an earlier extraction located it in Q1's emitter net and in the ground return, which the Metal5 sheet and the TopMetal1 spine now carry (design review L1). The rest lies in Magic's extraction of the devices' own terminals, about 3 Ω at each RE1 head and 1.4 Ω at Q1's emitter (design review L8), which weighs more against RE1's 6.8 Ω than it did against 9.5 Ω; the sizing's S21 target of 14.8 dB covers it. With Q1 on Nx 8 and a target of 14.3 dB, NF at 5 GHz read 5.27 dB at wcs_hot after extraction, over its 5 dB. A noise run of the noise bench's schematic deck at wcs_hot, with Q1 on Nx 8, that printed every device's share of the output noise at 5 GHz gave Q1 57 % (its base resistance 27.5 %, its collector shot noise 12.5 %), RE1 18 %, RF 9 %, RL 7 %, the level-shift pull-up 4 % and Q2 3 %. Q1 on Nx 10 at the same current per emitter lowers its base resistance, and NF after extraction is at most 4.71 dB (design review L11). S11 (stretch) is missed after extraction at wcs_hot (-8.95 dB). The project's rejection rows stay missed after extraction, as on the schematic (the table). The start-up settles later on the extracted netlist at the fast corners (636 ns at bcs_cold and 812 ns at bcs_hot, against 275 and 309 ns on the schematic), still inside its 1000 ns; the cause was not looked into. On the schematic at tt, the supply current at the end of the 10 ns ramp's 2 µs hold stands 0.48 % above its operating point (1.0048 against the row's 1.02; with Q1 on Nx 8 it was within 0.01 %); the extracted netlist settles within 0.001 % there.
 
-The benches use ngspice's KLU solver, apart from noise, which ngspice refuses to run under it, and amp_psrr, which failed under it on the schematic; supply runs its operating point again under the sparse solver when KLU finds none, as for one mismatch sample of the extracted netlist (design review L7). The ramps of soa and startup step by at most 1 ns and 1 µs. Run on the schematic at the five corners with the earlier steps of 20 ps and 100 ns, every figure agreed within 0.8 mV, 1.9 ns of settling time and 3.1e-4 of the operating-point ratios (design review L6), and soa took 9 s a corner instead of about 110 s.
+The benches use ngspice's KLU solver, apart from noise, which ngspice refuses to run under it, and amp_psrr, which failed under it on the schematic. sp, compress, twotone and supply run again under the sparse solver when ngspice fails under KLU, as it did for the operating point of one mismatch sample of the extracted netlist and of one fault's extracted netlist (design review L7). The ramps of soa and startup step by at most 1 ns and 1 µs. Run on the schematic at the five corners with the earlier steps of 20 ps and 100 ns, every figure agreed within 0.8 mV, 1.9 ns of settling time and 3.1e-4 of the operating-point ratios (design review L6), and soa took 9 s a corner instead of about 110 s.

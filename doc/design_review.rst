@@ -622,7 +622,7 @@ These findings came from drawing and extracting the amplifier, not from a review
    * - L2
      - On the extracted netlist the sp bench took 89 to 301 s a corner, amp_psrr 638 s, and a startup run had not ended its first ramp after 14 minutes, so the amplifier's rows on the extracted netlist did not fit CI's 30 minutes.
      - high
-     - ngspice's KLU solver (``acaprim.amp.benchkit``) takes sp from 109 to 24 s at tt on one core, and the ramps' larger steps (L6) take soa with both ramps to 58 to 79 s a corner. The sp and supply rows, with the supply's 10 mismatch samples, are now held on the extracted netlist in ``signoff/amplifier_layout.toml``. compress (419 s at tt) and twotone (179 s) still do not fit, so ``signoff/receive_path.toml`` keeps the schematic for the amplifier, and every row's extracted figure comes from ``study/extracted/run.py``.
+     - ngspice's KLU solver (``acaprim.amp.benchkit``) takes sp from 109 to 24 s at tt on one core, and the ramps' larger steps (L6) take soa with both ramps to 58 to 79 s a corner. The sp and supply rows, with the supply's 10 mismatch samples, are now held on the extracted netlist in ``signoff/amplifier_layout.toml``. compress (377 to 465 s a corner), twotone (152 to 226 s) and amp_psrr (948 to 1149 s, sparse solver) still do not fit (the study's run on a shared machine), so ``signoff/receive_path.toml`` keeps the schematic for the amplifier, and every row's extracted figure comes from ``study/extracted/run.py``.
      - ``signoff/amplifier_layout.toml``; ``study/extracted/results.md``; the amplifier rows on ``signoff/pending``.
    * - L3
      - The n-wells on VCC (pass device, PMOS units, OTA load) cover 6199 µm² with 635 µm of edge. With the kit's nearest diode model this is about 0.38 pF at 2.5 V, above the 0.3 pF that the rejection bench holds. Magic's extraction gives only 15.9 fF of wiring from VCC to VSS and leaves the junction out. This is an estimate, not a simulation.
@@ -645,10 +645,10 @@ These findings came from drawing and extracting the amplifier, not from a review
      - Steps of at most 1 ns and 1 µs (``benchkit.RAMPS``). soa and startup were run on the schematic at the five corners with both sets of steps: every figure agreed within 0.8 mV (lv_max at bcs_cold, lower with the larger steps), 0.1 mV on Vce, 1.9 ns of settling time (wcs_cold) and 3.1e-4 on the operating-point ratios. soa fell from about 110 s to 9 s a corner.
      - Rows hbt_vce, lv_terminal, startup and startup_state; the comparison table in the guide (Layout).
    * - L7
-     - On the extracted netlist, mismatch sample 2 at tt had no operating point under KLU (singular matrix at a net of the regulator), while the sparse solver converged to 11.24 mA. The rejection bench, with its bond wires, failed on a singular matrix under KLU at tt on the schematic. ngspice 45 also refuses noise analysis under KLU.
+     - On the extracted netlist, mismatch sample 2 at tt had no operating point under KLU (singular matrix at a net of the regulator), while the sparse solver converged to 11.24 mA. The rejection bench, with its bond wires, failed on a singular matrix under KLU at tt on the schematic. In CI on ee42120 the sp bench found no operating point under KLU at bcs_hot on the extracted netlist of feedback_halved, which the same sources' run outside CI had caught at 8.97 dB, so the fault's catch failed. ngspice 45 also refuses noise analysis under KLU.
      - medium
-     - The noise and rejection benches keep ngspice's sparse solver, and the supply bench runs its operating point again under it when KLU fails; the other benches use KLU (``benchkit.deck(klu=...)``).
-     - Row supply_current in ``signoff/amplifier_layout.toml`` (10 samples); ``tests/test_amp_benches.py::test_solver_choice`` and ``test_supply_falls_back_to_the_sparse_solver``.
+     - The noise and rejection benches keep ngspice's sparse solver; sp, compress and twotone run their deck again under it when ngspice fails under KLU (``benchkit.run_deck``), and supply its operating point; the ramps use KLU (``benchkit.deck(klu=...)``).
+     - Row supply_current in ``signoff/amplifier_layout.toml`` (10 samples); ``tests/test_amp_benches.py::test_solver_choice``, ``test_supply_falls_back_to_the_sparse_solver`` and ``test_deck_falls_back_to_the_sparse_solver``; fault feedback_halved in ``signoff/amplifier_layout.toml``.
    * - L8
      - Magic's extraction puts the resistance of each rppd head between its contacts and the body, about 3 Ω at a 10 µm head of RE1 in this netlist, and takes an npn13G2's current out at one of its emitters, 1.4 Ω from Q1's emitter plate. RE1's heads and Q1's emitter still add about 3 Ω to RE1 after the mend of L1. It was not checked whether the kit's rppd model already holds the head resistance; if it does, the extraction counts it twice.
      - medium

@@ -243,6 +243,29 @@ def test_supply_falls_back_to_the_sparse_solver(monkeypatch, capsys, failing, ca
     assert seen == calls
 
 
+@pytest.mark.parametrize("klu_fails, sparse_fails", [(False, False), (True, False), (True, True)])
+def test_deck_falls_back_to_the_sparse_solver(monkeypatch, tmp_path, capsys, klu_fails, sparse_fails):
+    setup = benchkit.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "tt", 2.5, "27")
+    runs = []
+
+    def simulate(setup, stem, text):
+        klu = benchkit.KLU_OPTION in text.splitlines()
+        runs.append((stem, klu))
+        if (klu and klu_fails) or (not klu and sparse_fails):
+            raise bench.BenchError(f"ngspice exited with 1 on {stem}.sp")
+        return "op0 = 1"
+
+    monkeypatch.setattr(benchkit, "simulate", simulate)
+    print(f"KLU fails: {klu_fails}, sparse fails: {sparse_fails}")
+    if sparse_fails:
+        with pytest.raises(bench.BenchError):
+            benchkit.run_deck(setup, "sp", "t", [], ["op"])
+    else:
+        assert benchkit.run_deck(setup, "sp", "t", [], ["op"]) == "op0 = 1"
+    print(f"runs: {runs}")
+    assert runs == ([("sp", True)] + ([("sp_sparse", False)] if klu_fails else []))
+
+
 def test_incomplete_cache_is_not_read(tmp_path):
     vectors = ["v(a)", "i(vvcc)"]
     ramps = {name: {"time": np.array([0.0, 1.0]), "v(a)": np.array([0.0, 1.0]), "i(vvcc)": np.array([0.0, -1.0])}

@@ -105,7 +105,7 @@ GMIN_OPTION = ".options gmin=1e-10"
 # against 109 s on one core). ngspice 45 refuses noise analysis under it, and on the extracted netlist of mismatch
 # sample 2 at tt its operating point failed on a singular matrix where the sparse solver's converged, and the
 # rejection bench, with its bond wires, failed on a singular matrix at tt on the schematic. The noise and rejection
-# benches keep the default solver, and the supply bench falls back to it.
+# benches keep the default solver, and the others fall back to it (run_deck, and the supply bench).
 KLU_OPTION = ".options klu"
 
 
@@ -115,6 +115,17 @@ def deck(setup, title, lines, control, klu=True):
     text = [title, f'.include "{setup.header}"', f'.include "{setup.netlist}"', *options, "", DUT, *lines, "",
             ".control", "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(text)
+
+
+def run_deck(setup, stem, title, lines, control):
+    """Write and run a deck under KLU; if ngspice fails there, run it again under the sparse solver, whose failure
+    fails the bench. KLU found no operating point for some extracted netlists where the sparse solver did (design
+    review L7). Returns ngspice's output."""
+    try:
+        return simulate(setup, stem, deck(setup, title, lines, control))
+    except BenchError as error:
+        print(f"{stem}: {error}; the deck is run again under the sparse solver", flush=True)
+        return simulate(setup, f"{stem}_sparse", deck(setup, title, lines, control, klu=False))
 
 
 def supplies(vcc="dc {vdd}"):

@@ -83,7 +83,7 @@ def main():
     control = [*benchkit.op_control([reference]), "set filetype=binary", "save v(load)",
                f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"write {RAW} v(load)"]
     title = f"compress: {TONE_HZ / 1e9:g} GHz drive stepped from {LEVELS_DBM[0]} to {LEVELS_DBM[-1]} dBm"
-    output = benchkit.simulate(setup, "compress", benchkit.deck(setup, title, deck_lines(), control))
+    output = benchkit.run_deck(setup, "compress", title, deck_lines(), control)
     benchkit.check_reference(benchkit.op_values(output, [reference])[reference], typical)
 
     # measure every level and find the 1 dB point

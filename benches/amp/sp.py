@@ -52,8 +52,7 @@ def main():
     # run the operating point, sp and the terminated ac in one deck
     control = [*benchkit.op_control([reference]), f"sp {SWEEP}", "let Rbase = 50", f"wrs2p {TOUCHSTONE}",
                f"ac {SWEEP}", f"wrdata {TERMINATED} v(loadx)"]
-    output = benchkit.simulate(setup, "sp", benchkit.deck(setup, "sp: wideband amplifier between 50 ohm ports",
-                                                          deck_lines(), control))
+    output = benchkit.run_deck(setup, "sp", "sp: wideband amplifier between 50 ohm ports", deck_lines(), control)
     benchkit.check_reference(benchkit.op_values(output, [reference])[reference], typical)
 
     # read both runs on one grid

@@ -64,7 +64,7 @@ def main():
     control = [*benchkit.op_control([reference]), "set filetype=binary", "save v(load)",
                f"tran {STEP:.4g} {WINDOW[1]:g} 0 {STEP:.4g}", f"write {RAW} v(load)"]
     title = f"twotone: {F1 / 1e9:g} and {F2 / 1e9:g} GHz at {TONE_DBM:g} dBm each"
-    output = benchkit.simulate(setup, "twotone", benchkit.deck(setup, title, deck_lines(), control))
+    output = benchkit.run_deck(setup, "twotone", title, deck_lines(), control)
     benchkit.check_reference(benchkit.op_values(output, [reference])[reference], typical)
 
     # measure on the worse side

@@ -62,15 +62,16 @@ def run(netlists, corners, benches, build, workers):
         for corner in corners:
             for name in sorted(benches, key=lambda name: name != "startup"):
                 jobs.append(forms.Job(view, corner, name, ROOT / "benches" / "amp" / f"{name}.py", build / view / corner.name / name))
+    # the supply-form runner, given this study's files and one ramp cache for each view, so that the schematic's
+    # ramps are never read for the layout
+    original = forms.environment
     forms.WORKERS = workers
     forms.prepare = lambda view, corner, build: files[(view, corner.name)]
-    forms.environment_before = forms.environment
-
-    def environment(job, header, netlist, build):
-        # one ramp cache for each view, so that the schematic's ramps are never read for the layout
-        return forms.environment_before(job, header, netlist, build / job.form)
-    forms.environment = environment
-    return forms.run_all(jobs, build)
+    forms.environment = lambda job, header, netlist, build: original(job, header, netlist, build / job.form)
+    try:
+        return forms.run_all(jobs, build)
+    finally:
+        forms.environment = original
 
 
 def table(results, views, corners, found):
