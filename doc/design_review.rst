@@ -647,7 +647,7 @@ These findings came from drawing and extracting the amplifier, not from a review
    * - L7
      - On the extracted netlist, mismatch sample 2 at tt had no operating point under KLU (singular matrix at a net of the regulator), while the sparse solver converged to 11.24 mA. The rejection bench, with its bond wires, failed on a singular matrix under KLU at tt on the schematic. In CI on ee42120 the sp bench found no operating point under KLU at bcs_hot on the extracted netlist of feedback_halved, which the same sources' run outside CI had caught at 8.97 dB, so the fault's catch failed. ngspice 45 also refuses noise analysis under KLU.
      - medium
-     - The noise and rejection benches keep ngspice's sparse solver; sp, compress and twotone run their deck again under it when ngspice fails under KLU (``benchkit.run_deck``), and supply its operating point; the ramps use KLU (``benchkit.deck(klu=...)``).
+     - The noise and rejection benches keep ngspice's sparse solver; sp, compress, twotone and every operating point (supply, soa, startup) run their deck again under it when ngspice fails under KLU (``benchkit.run_deck``); the ramps use KLU (``benchkit.deck(klu=...)``).
      - Row supply_current in ``signoff/amplifier_layout.toml`` (10 samples); ``tests/test_amp_benches.py::test_solver_choice``, ``test_supply_falls_back_to_the_sparse_solver`` and ``test_deck_falls_back_to_the_sparse_solver``; fault feedback_halved in ``signoff/amplifier_layout.toml``.
    * - L8
      - Magic's extraction puts the resistance of each rppd head between its contacts and the body, about 3 Ω at a 10 µm head of RE1 in this netlist, and takes an npn13G2's current out at one of its emitters, 1.4 Ω from Q1's emitter plate. RE1's heads and Q1's emitter still add about 3 Ω to RE1 after the mend of L1. It was not checked whether the kit's rppd model already holds the head resistance; if it does, the extraction counts it twice.

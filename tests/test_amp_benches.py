@@ -224,15 +224,16 @@ def test_supply_falls_back_to_the_sparse_solver(monkeypatch, capsys, failing, ca
     supply = load("supply")
     seen = []
 
-    def operating_point(setup, stem, vectors, lines=None, klu=True):
+    def simulate(setup, stem, text):
+        klu = benchkit.KLU_OPTION in text.splitlines()
         seen.append(klu)
         if klu in failing:
             raise bench.BenchError(f"ngspice exited with 1 on {stem}.sp")
-        return {vectors[0]: -5e-5, "i(vvcc)": -11e-3, "v(xdut.vreg)": 1.9}
+        return "op0 = -5e-05\nop1 = -0.011\nop2 = 1.9"
 
     setup = benchkit.Setup(pathlib.Path("."), None, None, "tt", 2.5, "27")
     monkeypatch.setattr(supply.benchkit, "dut", lambda: benchkit.Dut(setup, "", [], 5e-5, "@ref"))
-    monkeypatch.setattr(supply.benchkit, "operating_point", operating_point)
+    monkeypatch.setattr(supply.benchkit, "simulate", simulate)
     if failing == (True, False):
         with pytest.raises(bench.BenchError):
             supply.main()

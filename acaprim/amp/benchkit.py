@@ -105,7 +105,7 @@ GMIN_OPTION = ".options gmin=1e-10"
 # against 109 s on one core). ngspice 45 refuses noise analysis under it, and on the extracted netlist of mismatch
 # sample 2 at tt its operating point failed on a singular matrix where the sparse solver's converged, and the
 # rejection bench, with its bond wires, failed on a singular matrix at tt on the schematic. The noise and rejection
-# benches keep the default solver, and the others fall back to it (run_deck, and the supply bench).
+# benches keep the default solver, and the others fall back to it (run_deck).
 KLU_OPTION = ".options klu"
 
 
@@ -264,11 +264,10 @@ def reference_devices(found):
     its five mirrored copies, where the regulator's other diode drives one."""
     matches = [device for device in found if device.model == "sg13_hv_pmos"
                and {plain(device.nets[0]), plain(device.nets[2])} == {REFERENCE_NET, "vcc"}]
-    named = any(plain(net) == REFERENCE_NET for device in found for net in device.nets)
-    if matches or named:
-        if not matches:
-            raise BenchError(f"the netlist holds no sg13_hv_pmos between VCC and {REFERENCE_NET}, the reference")
+    if matches:
         return matches
+    if any(plain(net) == REFERENCE_NET for device in found for net in device.nets):
+        raise BenchError(f"the netlist holds no sg13_hv_pmos between VCC and {REFERENCE_NET}, the reference")
     pmos = [device for device in found if device.model == "sg13_hv_pmos"]
     diodes = {}
     for device in pmos:
@@ -443,10 +442,10 @@ def ramp_deck(setup, ramp, vectors):
     return deck(setup, f"{name}: VCC from 0 to vdd in {rise:g} s, held {hold:g} s", lines, control)
 
 
-def operating_point(setup, stem, vectors, lines=None, klu=True):
+def operating_point(setup, stem, vectors, lines=None):
     """{vector: value} at the operating point with VCC at vdd and the RF ports terminated."""
     lines = [*supplies(), *terminations()] if lines is None else lines
-    output = simulate(setup, stem, deck(setup, f"{stem}: operating point", lines, op_control(vectors), klu=klu))
+    output = run_deck(setup, stem, f"{stem}: operating point", lines, op_control(vectors))
     return op_values(output, vectors)
 
 

@@ -74,26 +74,35 @@ def run(netlists, corners, benches, build, workers):
         forms.environment = original
 
 
+def cells(results, views, corner, row):
+    """Each view's worst value at a corner as (value, margin, missed), or the error text where it has none."""
+    found = []
+    for view in views:
+        values, error = forms.figure_values(results, view, corner.name, row)
+        if error:
+            found.append("failed" if error.startswith("failed") else error)
+            continue
+        value = forms.worst(row, values)
+        found.append((value, row.margin(value)[0], row.missed(value)))
+    return found
+
+
+def limit_of(row):
+    return forms.limit_text(row) + (" (stretch)" if row.stretch else "")
+
+
 def table(results, views, corners, found):
     """A markdown table: each row at each corner, extracted and schematic, the worst value and its margin."""
     lines = ["| row | limit | " + " | ".join(corner.name for corner in corners) + " |",
              "|---|---|" + "---|" * len(corners)]
     for row in found:
-        cells = []
+        texts = []
         for corner in corners:
-            parts = []
-            for view in views:
-                values, error = forms.figure_values(results, view, corner.name, row)
-                if error:
-                    parts.append("failed" if error.startswith("failed") else error)
-                    continue
-                value = forms.worst(row, values)
-                margin, _ = row.margin(value)
-                mark = f" (fails {row.missed(value)})" if row.missed(value) else ""
-                parts.append(f"{value:.4g}{mark}, margin {margin:.3g}")
-            cells.append("<br>".join(parts))
-        limit = forms.limit_text(row) + (" (stretch)" if row.stretch else "")
-        lines.append(f"| {row.name} | {limit} | " + " | ".join(cells) + " |")
+            parts = [part if isinstance(part, str) else
+                     f"{part[0]:.4g}{f' (fails {part[2]})' if part[2] else ''}, margin {part[1]:.3g}"
+                     for part in cells(results, views, corner, row)]
+            texts.append("<br>".join(parts))
+        lines.append(f"| {row.name} | {limit_of(row)} | " + " | ".join(texts) + " |")
     return lines
 
 
@@ -102,20 +111,12 @@ def rst_table(results, views, corners, found, caption):
     lines = [f".. list-table:: {caption}", "   :header-rows: 1", "", "   * - row", "     - limit"]
     lines += [f"     - {corner.name}" for corner in corners]
     for row in found:
-        limit = forms.limit_text(row) + (" (stretch)" if row.stretch else "")
-        lines += [f"   * - {row.name}", f"     - {limit}"]
+        lines += [f"   * - {row.name}", f"     - {limit_of(row)}"]
         for corner in corners:
-            parts = []
-            for view in views:
-                values, error = forms.figure_values(results, view, corner.name, row)
-                if error:
-                    parts.append("failed" if error.startswith("failed") else error)
-                    continue
-                value = forms.worst(row, values)
-                margin, _ = row.margin(value)
-                text = f"{value:.4g} ({margin:+.3g})"
-                parts.append(f"**{text}**" if row.missed(value) else text)
-            lines.append("     - " + parts[0] + "".join(f" | {part}" for part in parts[1:]))
+            parts = [part if isinstance(part, str) else
+                     (f"**{part[0]:.4g} ({part[1]:+.3g})**" if part[2] else f"{part[0]:.4g} ({part[1]:+.3g})")
+                     for part in cells(results, views, corner, row)]
+            lines.append("     - " + " | ".join(parts))
     return lines
 
 
