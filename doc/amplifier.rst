@@ -57,7 +57,7 @@ Sizing
 
 The level shift is the current that RP pulls from VREG into IN. It flows through RF towards OUT and drops about 0.6 Vbe, which puts Q1's collector near 1.45 Vbe. Because the regulator makes VREG proportional to a Vbe, this current tracks Vbe, so Q1's Vce stays within 1.4 V when cold and OUT stays above the sink's saturation when hot. The sizing predicts Q1's Vce of 1.15 to 1.28 V and OUT of 0.36 to 0.39 V. Its tests compare the predicted gm, S21 and Q1's Vce with an ngspice operating point and ``sp`` run at tt (0.4 % on gm, 0.4 dB on S21, 0.3 mV on Vce1), and Vbe with the model at -20, 27 and 85 °C.
 
-While VREG rises at power-up, Q1 stays off until IN reaches a Vbe, and its collector follows VREG. Without help, Q1's Vce would peak at about 1.66 Vbe (1.44 V at wcs_cold) while VREG passes 1.4 to 1.7 V. A start-up switch in the core avoids this. An hv PMOS (W 40 µm) with 300 Ω in its source feeds up to about 0.6 mA from VREG into IN, so that Q1 turns on earlier and holds its collector lower. The switch opens when VREG reaches 2.35 times the Vbe of a detector npn13G2 (XQD, Nx 1) on a divider of VREG, whose collector current is mirrored by two hv PMOS onto the switch's gate. VREG settles at 2.5 Vbe, so the switch is off at the operating point and leaves only its drain capacitance on IN. At tt it carries 0.5 mA at 74 % of VREG and less than 1 nA at 95 % (``tests/test_amp_sizing.py``).
+While VREG rises at power-up, Q1 stays off until IN reaches a Vbe, and its collector follows VREG. Without help, Q1's Vce would peak at about 1.66 Vbe (1.44 V at wcs_cold) while VREG passes 1.4 to 1.7 V. A start-up switch in the core avoids this. An hv PMOS (W 40 µm) with 300 Ω in its source feeds up to about 0.6 mA from VREG into IN, so that Q1 turns on earlier and holds its collector lower. The switch opens when VREG reaches 2.35 times the Vbe of a detector npn13G2 (XQD, Nx 1) on a divider of VREG, whose collector current is mirrored by two hv PMOS onto the switch's gate. VREG settles at 2.5 Vbe, so the switch is off at the operating point and leaves only its drain capacitance on IN. At tt it carries 0.5 mA at 74 % of VREG and less than 1 nA at 95 % (``tests/test_amp_sizing.py``). With the board's DC blocks (10 nF or more into 50 Ω) on the RF ports, IN stays low after the switch opens, so Q1 stays off and its Vce rises above 1.4 V towards VREG until the input block has charged, and the supply current settles only then.
 
 Supply forms
 ------------
@@ -109,7 +109,9 @@ Each bench in ``benches/amp/`` is a ``signoff`` command bench: it includes the c
      - ``.ac`` from 1 kHz to 1 GHz and a 0.97 GHz tone, with 1 nH and 0.1 Ω on VCC, VSS and VSSR, the RF ports returned to board ground, VSS and VSSR linked by 100 Ω (and once by 10 Ω), and 0.3 pF from die VCC to die VSS (and once without)
      - ac_min_db, tone_db, beside i_q2_ma and s21_1g_db
 
-The RF ports of the startup bench are DC-blocked by 10 pF rather than by the board's 1 µF, because a 1 µF block charges through 50 Ω for about 50 µs and holds Q1 off meanwhile, so the supply current at the end of a ramp would measure the block and not the amplifier. The real board's blocks are a case for the datasheet.
+The RF ports of the ramps that the startup and soa benches share are DC-blocked by 10 pF rather than by the board's 1 µF, because a 1 µF block charges through 50 Ω for about 50 µs and holds Q1 off meanwhile, so the supply current at the end of a ramp would measure the block and not the amplifier. The real board's blocks are a case for the datasheet.
+
+The S-parameter rows (s21_1g, bandwidth, s21_crosscheck, k_min, det_max and s11_8g) are referred to the die's VSS as the RF ground, as on a wafer probe: the sp bench ties VSS and both 50 Ω ports to the same ground, with no package. With one 1 nH bond wire in VSS and the RF ports on board ground, the amplifier is not unconditionally stable and misses the gain and bandwidth rows, with 1 nH and 0.1 Ω on each of VCC, VSS and VSSR. No run recorded in the project holds S-parameters with that package, so no figure is given. amp_psrr runs that package and prints its S21 at 1 GHz beside the rejection, but holds it to no row.
 
 Compression and intercept
 -------------------------
@@ -154,7 +156,9 @@ In CI on 2 cores its benches took 160 s on the sources of commit 9120c0b; startu
 
 .. include:: amplifier_signoff_table.rst
 
-Two rows are missed on the schematic, both the project's own rejection rows. The amplifier-level rejection falls to 19.0 dB at 1 GHz at wcs_cold and 19.2 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 21.7 dB at wcs_cold without it, and the 0.97 GHz tone reads 19.4 dB at wcs_cold (design review A3, V5 and B7); with Q1 on Nx 8 they were 19.4, 19.6 and 19.9 dB. With the start-up switch every HBT stays within 1.4 V over the operating point and both ramps: Q1 reaches 1.341 V at wcs_cold on the 10 ns ramp, and the detector XQD 1.319 V at bcs_cold. Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.
+Two rows are missed on the schematic, both the project's own rejection rows. The amplifier-level rejection falls to 19.0 dB at 1 GHz at wcs_cold and 19.2 dB at bcs_cold once the 0.3 pF from die VCC to die VSS is in the bench, against 21.7 dB at wcs_cold without it, and the 0.97 GHz tone reads 19.4 dB at wcs_cold (design review A3, V5 and B7); with Q1 on Nx 8 they were 19.4, 19.6 and 19.9 dB. With the start-up switch and the RF ports blocked by 10 pF, every HBT stays within 1.4 V over the operating point and both ramps: Q1 reaches 1.341 V at wcs_cold on the 10 ns ramp, and the detector XQD 1.319 V at bcs_cold. Of the stretch rows, S11 and OIP3 are met and OP1dB is missed.
+
+The five corners are those of the specification: typical at 27 °C and 2.5 V, and the worst-case (slow) and best-case (fast) transistor, resistor and capacitor models at -20 °C and 85 °C, with the rail at 2.375 V and 2.625 V. The crossings that they leave out are not yet run by any bench of the project, and one of them misses a row: at slow transistors with fast passives, 2.375 V and 85 °C, S21 at 1 GHz of the extracted amplifier is below its 12 dB. No run recorded in the project holds that crossing, so no figure is given, and the miss is listed under ``plan:study:crossings`` on ``signoff/pending``.
 
 Layout
 ------

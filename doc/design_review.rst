@@ -379,10 +379,10 @@ The chosen form was then reviewed once by a reviewer who got only the specificat
      - Open for part 7. Two VSSR wires (0.5 nH, 0.05 Ω) gave 22.3 dB with 0.3 pF in the reviewer's run. The capacitance budget is set from the extracted wells in part 5.
      - Bench amp_psrr (22.8 to 27.2 dB with the 100 Ω link, 14.9 to 22.4 dB with 10 Ω); rows psrr_ac and psrr_switching of the receive path.
    * - V6
-     - With 1 µF board blocks on the RF ports, IN is held near 0.17 V after power-up, Q1 stays off with its Vce at 1.57 to 1.60 V, and the supply current is 1.5 times its operating value.
+     - With board DC blocks (10 nF or more into 50 Ω), IN stays low after the start-up switch opens: Q1 stays off, its Vce rising above 1.4 V towards VREG until the block charges.
      - medium
-     - As D5 for the bench. Q1's Vce with Q1 off approaches VREG, so the datasheet must give the board's block and its time constant.
      - Open for the datasheet.
+     - None yet.
    * - V7
      - The OUT sink keeps 95 % of its current only down to 0.27 to 0.30 V, with OUT at 0.36 to 0.39 V, so about -11 dBm of output would push it out of saturation, short of the -3 dBm stretch row.
      - low
