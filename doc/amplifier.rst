@@ -111,7 +111,7 @@ Each bench in ``benches/amp/`` is a ``signoff`` command bench: it includes the c
 
 The RF ports of the ramps that the startup and soa benches share are DC-blocked by 10 pF rather than by the board's 1 µF, because a 1 µF block charges through 50 Ω for about 50 µs and holds Q1 off meanwhile, so the supply current at the end of a ramp would measure the block and not the amplifier. The real board's blocks are a case for the datasheet.
 
-The S-parameter rows (s21_1g, bandwidth, s21_crosscheck, k_min, det_max and s11_8g) are referred to the die's VSS as the RF ground, as on a wafer probe: the sp bench ties VSS and both 50 Ω ports to the same ground, with no package. With one 1 nH bond wire in VSS and the RF ports on board ground, the amplifier is not unconditionally stable and misses the gain and bandwidth rows, with 1 nH and 0.1 Ω on each of VCC, VSS and VSSR. No run recorded in the project holds S-parameters with that package, so no figure is given. amp_psrr runs that package and prints its S21 at 1 GHz beside the rejection, but holds it to no row.
+The S-parameter rows (s21_1g, bandwidth, s21_crosscheck, k_min, det_max and s11_8g) are referred to the die's VSS as the RF ground, as on a wafer probe: the sp bench ties VSS and both 50 Ω ports to the same ground, with no package. In amp_psrr's package (the table above), where the RF ports return to board ground behind the 1 nH bond wire in VSS, the amplifier is not unconditionally stable and misses the gain and bandwidth rows. amp_psrr prints that package's S21 at 1 GHz beside the rejection but holds it to no row, and no run of the present netlist records K or the bandwidth in it, so no figure is given.
 
 Compression and intercept
 -------------------------
